@@ -14,34 +14,34 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {pull-down, beta 4 against the access device} 260 40 0 0 0.2 0.2 {}
+T {pull-down, beta 16 against the long access device} 260 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MPDR L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -30 0 1 {name=l5 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l6 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 740 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {pull-down, beta 4 against the access device} 780 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 0 0 0 {name=MPUL L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pull-down, beta 16 against the long access device} 780 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 0 0 0 {name=MPUL L=1.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 30 0 1 {name=l9 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l10 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 1260 -30 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1260 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {weak pull-up, ratio 0.6, so the bitline can write} 1300 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 0 0 0 {name=MPUR L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {weak pull-up, ratio 0.8 against the access device, so the bitline can write} 1300 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 0 0 0 {name=MPUR L=1.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 30 0 1 {name=l13 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 1740 0 0 0 {name=l14 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 1780 -30 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1780 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {weak pull-up, ratio 0.6, so the bitline can write} 1820 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MAXL L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak pull-up, ratio 0.8 against the access device, so the bitline can write} 1820 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MAXL L=1.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l17 sig_type=std_logic lab=BL}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l18 sig_type=std_logic lab=WL}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l19 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {long access device holds the bitline slew down at ff} 260 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=MAXR L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {long access device, about 60 uA at ff, holds the bitline slew near 1.5 mV/ps} 260 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=MAXR L=1.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 170 0 1 {name=l21 sig_type=std_logic lab=BLB}
 C {devices/lab_pin.sym} 700 200 0 0 {name=l22 sig_type=std_logic lab=WL}
 C {devices/lab_pin.sym} 740 230 0 1 {name=l23 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 740 200 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {long access device holds the bitline slew down at ff} 780 240 0 0 0.2 0.2 {}
+T {long access device, about 60 uA at ff, holds the bitline slew near 1.5 mV/ps} 780 240 0 0 0.2 0.2 {}

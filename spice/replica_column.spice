@@ -1,0 +1,62 @@
+.subckt replica_column RBL RWL TRIM0 TRIM1 TRIM2 WE RBLPREB TRIP VDD VSS
+
+* 16 replica cells, all on the replica wordline so RWL carries the same gate load as a wordline
+xrc0 RBL RWL VDD VSS replica_cell
+xrc1 RBL RWL VDD VSS replica_cell
+xrc2 RBL RWL VDD VSS replica_cell
+xrc3 RBL RWL VDD VSS replica_cell
+xrc4 RBL RWL VDD VSS replica_cell
+xrc5 RBL RWL VDD VSS replica_cell
+xrc6 RBL RWL VDD VSS replica_cell
+xrc7 RBL RWL VDD VSS replica_cell
+xrc8 RBL RWL VDD VSS replica_cell
+xrc9 RBL RWL VDD VSS replica_cell
+xrc10 RBL RWL VDD VSS replica_cell
+xrc11 RBL RWL VDD VSS replica_cell
+xrc12 RBL RWL VDD VSS replica_cell
+xrc13 RBL RWL VDD VSS replica_cell
+xrc14 RBL RWL VDD VSS replica_cell
+xrc15 RBL RWL VDD VSS replica_cell
+
+* trim units, binary weighted by repeated instances
+xt0 RBL TRIM0 WE VDD VSS trim_load
+xt1a RBL TRIM1 WE VDD VSS trim_load
+xt1b RBL TRIM1 WE VDD VSS trim_load
+xt2a RBL TRIM2 WE VDD VSS trim_load
+xt2b RBL TRIM2 WE VDD VSS trim_load
+xt2c RBL TRIM2 WE VDD VSS trim_load
+xt2d RBL TRIM2 WE VDD VSS trim_load
+
+* write bank, joined by the registered write enable alone
+xwb0 RBL VSS WE VDD VSS trim_load
+xwb1 RBL VSS WE VDD VSS trim_load
+xwb2 RBL VSS WE VDD VSS trim_load
+xwb3 RBL VSS WE VDD VSS trim_load
+xwb4 RBL VSS WE VDD VSS trim_load
+xwb5 RBL VSS WE VDD VSS trim_load
+xwb6 RBL VSS WE VDD VSS trim_load
+xwb7 RBL VSS WE VDD VSS trim_load
+xwb8 RBL VSS WE VDD VSS trim_load
+xwb9 RBL VSS WE VDD VSS trim_load
+xwb10 RBL VSS WE VDD VSS trim_load
+xwb11 RBL VSS WE VDD VSS trim_load
+xwb12 RBL VSS WE VDD VSS trim_load
+xwb13 RBL VSS WE VDD VSS trim_load
+xwb14 RBL VSS WE VDD VSS trim_load
+xwb15 RBL VSS WE VDD VSS trim_load
+xwb16 RBL VSS WE VDD VSS trim_load
+xwb17 RBL VSS WE VDD VSS trim_load
+xwb18 RBL VSS WE VDD VSS trim_load
+xwb19 RBL VSS WE VDD VSS trim_load
+xwb20 RBL VSS WE VDD VSS trim_load
+xwb21 RBL VSS WE VDD VSS trim_load
+xwb22 RBL VSS WE VDD VSS trim_load
+xwb23 RBL VSS WE VDD VSS trim_load
+
+* precharge, and a nand2 with tied inputs as the trip inverter: its high threshold shortens the replica swing
+xpre RBL RBL RBLPREB VDD precharge
+xtrip RBL RBL TRIP VDD VSS nand2
+
+* replica bitline wire, as a bitline
+crbl RBL VSS 10f
+.ends replica_column

@@ -1,0 +1,206 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+HERE = Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE.parent), str(HERE / "cases")]
+
+import synthetic  # noqa: E402
+from wisrep_bench import pattern, pattern_post  # noqa: E402
+from wisrep_bench.waves import BenchError, read_wrdata  # noqa: E402
+
+CASES = HERE / "cases"
+VDD = 1.8
+CYCLES = pattern.schedule()
+READS = [k for k, cycle in enumerate(CYCLES) if cycle.checked]
+# the first checked read returns 0x0000, which DOUT already shows, so it is not timed
+FIRST, LATER = READS[1], READS[20]
+
+
+def measure(tmp_path, drop=(), **options):
+    path = synthetic.pattern_file(tmp_path / "pattern.dat", drop=drop, **options)
+    return pattern_post.measure(read_wrdata(path), CYCLES, VDD)
+
+
+def printed(figures):
+    found = {}
+    for line in figures.lines():
+        name, value = line.split(" = ")
+        found.setdefault(name, []).append(float(value))
+    return found
+
+
+# access and its parts
+
+def test_access_of_two_and_a_half_ns(tmp_path):
+    found = printed(measure(tmp_path, access=2.5e-9, to_wordline=1.0e-9, to_sense=0.8e-9))
+    assert found["access_ns"] == pytest.approx([2.5], abs=1e-6)
+    assert found["clk_to_wl_ns"] == pytest.approx([1.0], abs=1e-6)
+    assert found["wl_to_sae_ns"] == pytest.approx([0.8], abs=1e-6)
+    assert found["sae_to_dout_ns"] == pytest.approx([0.7], abs=1e-6)
+
+
+def test_access_of_one_and_a_quarter_ns(tmp_path):
+    found = printed(measure(tmp_path, access=1.25e-9, to_wordline=0.5e-9, to_sense=0.4e-9))
+    assert found["access_ns"] == pytest.approx([1.25], abs=1e-6)
+    assert found["clk_to_wl_ns"] == pytest.approx([0.5], abs=1e-6)
+    assert found["sae_to_dout_ns"] == pytest.approx([0.35], abs=1e-6)
+
+
+@pytest.mark.parametrize("slow, fast", [(FIRST, LATER), (LATER, FIRST)])
+def test_slowest_read_in_either_order(tmp_path, slow, fast):
+    reads = {slow: {"access": 3.0e-9, "to_wordline": 1.4e-9}, fast: {"access": 2.0e-9}}
+    figures = measure(tmp_path, reads=reads)
+    found = printed(figures)
+    assert figures.slowest.cycle == slow
+    assert found["access_ns"] == pytest.approx([3.0], abs=1e-6)
+    assert found["clk_to_wl_ns"] == pytest.approx([1.4], abs=1e-6)
+    assert found["sae_to_dout_ns"] == pytest.approx([0.8], abs=1e-6)
+
+
+# differential at sense enable
+
+@pytest.mark.parametrize("small, large", [(FIRST, LATER), (LATER, FIRST)])
+def test_smallest_and_largest_differential_in_either_order(tmp_path, small, large):
+    reads = {small: {"slope": 0.100 / 0.8e-9}, large: {"slope": 0.220 / 0.8e-9}}
+    found = printed(measure(tmp_path, reads=reads))
+    assert found["dv_sense_mv"] == pytest.approx([100.0, 220.0], abs=0.01)
+
+
+def test_differential_taken_on_the_rising_edge(tmp_path):
+    # SAE falls at 3.5 ns, where the differential has grown to 500 mV
+    found = printed(measure(tmp_path, slope=0.2e9))
+    assert found["dv_sense_mv"] == pytest.approx([160.0, 160.0], abs=0.01)
+
+
+def test_sense_held_high_into_a_read(tmp_path):
+    found = printed(measure(tmp_path, sense_high_at_start=(LATER,)))
+    assert found["dv_sense_mv"] == pytest.approx([160.0, 160.0], abs=0.01)
+
+
+def test_swapped_bitlines_give_the_same_magnitude(tmp_path):
+    reads = {FIRST: {"slope": 0.100 / 0.8e-9}}
+    straight = printed(measure(tmp_path, reads=reads))["dv_sense_mv"]
+    swapped = printed(measure(tmp_path, reads=reads, swap_bitlines=True))["dv_sense_mv"]
+    assert straight == pytest.approx([100.0, 160.0], abs=0.01)
+    assert swapped == pytest.approx(straight, abs=1e-6)
+
+
+# supply current
+
+def test_supply_current_over_reads_and_writes_only(tmp_path):
+    currents = {"ramp": 1e-3, 1: 40e-6, 2: 60e-6, 3: 500e-6}
+    found = printed(measure(tmp_path, currents=currents))
+    assert found["idd_ua"] == pytest.approx([50.0], rel=1e-4)
+
+
+def test_supply_current_is_positive_into_the_macro(tmp_path):
+    found = printed(measure(tmp_path, currents={1: 80e-6, 2: 80e-6}))
+    assert found["idd_ua"] == pytest.approx([80.0], rel=1e-4)
+
+
+# bit errors
+
+def test_clean_run_has_no_bit_errors(tmp_path):
+    assert measure(tmp_path).bit_errors == 0
+
+
+def test_wrong_bit_counts_until_the_next_read(tmp_path):
+    # the read is followed by a write, through which DOUT holds the wrong word
+    assert CYCLES[FIRST + 1].kind == "write"
+    assert measure(tmp_path, reads={FIRST: {"flip": 1 << 5}}).bit_errors == 2
+
+
+def test_unchecked_read_is_not_counted(tmp_path):
+    unchecked = next(k for k, cycle in enumerate(CYCLES) if cycle.kind == "read" and not cycle.checked)
+    assert measure(tmp_path, reads={unchecked: {"flip": 1 << 5}}).bit_errors == 0
+
+
+def test_supply_level_comes_from_the_data(tmp_path):
+    path = synthetic.pattern_file(tmp_path / "pattern.dat", vdd=1.62)
+    assert pattern_post.supply_level(read_wrdata(path), {"SIGNOFF_VDD": "1.98"}) == pytest.approx(1.62)
+
+
+# failures
+
+def test_missing_file(tmp_path):
+    with pytest.raises(BenchError, match="no such file"):
+        read_wrdata(tmp_path / "pattern.dat")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("pattern_garbled.dat", "line 3 is garbled"),
+    ("pattern_short_row.dat", "line 3 is garbled"),
+    ("pattern_no_header.dat", "header"),
+])
+def test_garbled_file(name, message):
+    with pytest.raises(BenchError, match=message):
+        read_wrdata(CASES / name)
+
+
+@pytest.mark.parametrize("column", ["v(xdut.sae)", "v(dout7)", "i(vddm)", "v(xdut.wl3)"])
+def test_missing_column(tmp_path, column):
+    with pytest.raises(BenchError, match=f"no column {column}".replace("(", r"\(").replace(")", r"\)")):
+        measure(tmp_path, drop=[column])
+
+
+def test_read_without_sense_edge(tmp_path):
+    with pytest.raises(BenchError, match="no rising SAE edge"):
+        measure(tmp_path, reads={LATER: {"no_sense": True}})
+
+
+def test_read_that_never_settles(tmp_path):
+    with pytest.raises(BenchError, match="DOUT9 never settles"):
+        measure(tmp_path, reads={LATER: {"unsettled": 9}})
+
+
+def test_read_without_wordline(tmp_path):
+    with pytest.raises(BenchError, match="wordline .* never rises"):
+        measure(tmp_path, reads={LATER: {"no_wordline": True}})
+
+
+def test_clock_count_must_match_the_sequence(tmp_path):
+    path = synthetic.trim_file(tmp_path / "pattern.dat", vdd=VDD)
+    with pytest.raises(BenchError, match="rises 7 times"):
+        pattern_post.measure(read_wrdata(path), CYCLES, VDD)
+
+
+# command
+
+def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
+    synthetic.pattern_file(tmp_path / pattern.DATA_FILE)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pattern_post.main([]) == 0
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert names.count("dv_sense_mv") == 2
+    assert {"bit_errors", "access_ns", "clk_to_wl_ns", "wl_to_sae_ns", "sae_to_dout_ns", "idd_ua"} <= set(names)
+
+
+def test_main_without_vddio_uses_signoff_vdd(tmp_path, monkeypatch, capsys):
+    synthetic.pattern_file(tmp_path / pattern.DATA_FILE, drop=["v(vddio)"], vdd=1.62)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    assert pattern_post.main([]) == 0
+    assert "bit_errors = 0" in capsys.readouterr().out
+
+
+def test_main_fails_without_any_supply_level(tmp_path, monkeypatch, capsys):
+    synthetic.pattern_file(tmp_path / pattern.DATA_FILE, drop=["v(vddio)"])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert pattern_post.main([]) == 1
+    assert "supply is unknown" in capsys.readouterr().err
+
+
+def test_main_fails_on_a_missing_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pattern_post.main([]) == 1
+    captured = capsys.readouterr()
+    assert "no such file" in captured.err and captured.out == ""
+
+
+def test_main_fails_without_a_run_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert pattern_post.main([]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
