@@ -89,6 +89,11 @@ foreach c 0 1 2 3 4 5 6 7
   let read0 = out0 lt supply/2
   let read1 = out1 gt supply/2
   echo "reads_right_code{$c} = $&read0 $&read1"
+  if $c = 0
+    meas tran wl_at_sae find v(wl15) when v(sae)={vdd/2} rise=1
+    let far_wl_pct = wl_at_sae/supply*100
+    echo "far_wl_at_sae_pct = $&far_wl_pct"
+  end
   if $c = 4
     let trip_ps = (rbl_at - rwl_at)*1e12
     let sae_ns = (sae_at - clk_at)*1e9

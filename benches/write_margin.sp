@@ -1,0 +1,118 @@
+write pulse against the far cell's flip
+.include spice/column.spice
+.include spice/row_decoder.spice
+.include spice/replica_column.spice
+
+.param code=4
+.param t0={vdd*(code-2*floor(code/2))}
+.param t1={vdd*(floor(code/2)-2*floor(code/4))}
+.param t2={vdd*floor(code/4)}
+
+vdd vdd 0 {vdd}
+vio vio 0 {vdd}
+
+* pins through kit buffers, 10 ns cycles: write 0, read, write 1, read, all at word 15
+vclk clks 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+ven ens 0 {vdd}
+vwr wrs 0 pwl(0 {vdd} 10.9n {vdd} 11n 0 20.9n 0 21n {vdd} 30.9n {vdd} 31n 0)
+vd ds 0 pwl(0 0 20.9n 0 21n {vdd})
+vtrim0 t0s 0 {t0}
+vtrim1 t1s 0 {t1}
+vtrim2 t2s 0 {t2}
+xbclk clks 0 0 vio vio clk sky130_fd_sc_hd__buf_2
+xben ens 0 0 vio vio en sky130_fd_sc_hd__buf_2
+xbwr wrs 0 0 vio vio wr sky130_fd_sc_hd__buf_2
+xbd ds 0 0 vio vio d sky130_fd_sc_hd__buf_2
+xbt0 t0s 0 0 vio vio trim0 sky130_fd_sc_hd__buf_2
+xbt1 t1s 0 0 vio vio trim1 sky130_fd_sc_hd__buf_2
+xbt2 t2s 0 0 vio vio trim2 sky130_fd_sc_hd__buf_2
+
+* device under test: control, decoder at word 15, replica column, critical column
+xctl clk en wr trip ckb preb wen wlen rwlen rblpreb sae strobe vdd 0 control
+xdec vdd 0 vdd 0 vdd 0 vdd 0 wlen rwlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 row_decoder
+xrep rbl rwl trim0 trim1 trim2 wr rblpreb trip vdd 0 replica_column
+xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 preb wen d sae strobe dout vdd 0 column
+* the other 15 columns as loads on the shared lines and on wordline 15
+xwl15load0 vdd vdd wl15 vdd 0 bitcell
+xwl15load1 vdd vdd wl15 vdd 0 bitcell
+xwl15load2 vdd vdd wl15 vdd 0 bitcell
+xwl15load3 vdd vdd wl15 vdd 0 bitcell
+xwl15load4 vdd vdd wl15 vdd 0 bitcell
+xwl15load5 vdd vdd wl15 vdd 0 bitcell
+xwl15load6 vdd vdd wl15 vdd 0 bitcell
+xwl15load7 vdd vdd wl15 vdd 0 bitcell
+xwl15load8 vdd vdd wl15 vdd 0 bitcell
+xwl15load9 vdd vdd wl15 vdd 0 bitcell
+xwl15load10 vdd vdd wl15 vdd 0 bitcell
+xwl15load11 vdd vdd wl15 vdd 0 bitcell
+xwl15load12 vdd vdd wl15 vdd 0 bitcell
+xwl15load13 vdd vdd wl15 vdd 0 bitcell
+xwl15load14 vdd vdd wl15 vdd 0 bitcell
+csae sae 0 87f
+cpreb preb 0 60f
+cwen wen 0 60f
+cstrobe strobe 0 30f
+xload dout 0 0 vio vio doutb sky130_fd_sc_hd__inv_1
+cload dout 0 10f
+
+* every trim unit and write bank unit starts discharged, as after a long run of reads
+.ic v(xrep.xt0.x)=0 v(xrep.xt1a.x)=0 v(xrep.xt1b.x)=0 v(xrep.xt2a.x)=0 v(xrep.xt2b.x)=0 v(xrep.xt2c.x)=0 v(xrep.xt2d.x)=0
+.ic v(xrep.xwb0.x)=0
+.ic v(xrep.xwb1.x)=0
+.ic v(xrep.xwb2.x)=0
+.ic v(xrep.xwb3.x)=0
+.ic v(xrep.xwb4.x)=0
+.ic v(xrep.xwb5.x)=0
+.ic v(xrep.xwb6.x)=0
+.ic v(xrep.xwb7.x)=0
+.ic v(xrep.xwb8.x)=0
+.ic v(xrep.xwb9.x)=0
+.ic v(xrep.xwb10.x)=0
+.ic v(xrep.xwb11.x)=0
+.ic v(xrep.xwb12.x)=0
+.ic v(xrep.xwb13.x)=0
+.ic v(xrep.xwb14.x)=0
+.ic v(xrep.xwb15.x)=0
+.ic v(xrep.xwb16.x)=0
+.ic v(xrep.xwb17.x)=0
+.ic v(xrep.xwb18.x)=0
+.ic v(xrep.xwb19.x)=0
+.ic v(xrep.xwb20.x)=0
+.ic v(xrep.xwb21.x)=0
+.ic v(xrep.xwb22.x)=0
+.ic v(xrep.xwb23.x)=0
+* far cell of the critical column holds 1, so the first write flips it
+.ic v(xcol.xcell15.q)={vdd} v(xcol.xcell15.qb)=0
+
+.tran 20p 40n 0 20p
+.control
+set num_threads=1
+option noinit
+foreach c 0 7
+  alterparam code=$c
+  reset
+  tran 20p 40n 0 20p
+  meas tran supply find v(vdd) at=1n
+  meas tran wlr1 when v(wl15)={vdd/2} rise=1
+  meas tran flip1 when v(xcol.xcell15.q)=v(xcol.xcell15.qb) cross=1
+  meas tran wlf1 when v(wl15)={vdd/2} fall=1
+  meas tran wlr3 when v(wl15)={vdd/2} rise=3
+  meas tran flip3 when v(xcol.xcell15.q)=v(xcol.xcell15.qb) cross=2
+  meas tran wlf3 when v(wl15)={vdd/2} fall=3
+  meas tran out0 find v(dout) at=19.9n
+  meas tran out1 find v(dout) at=39.9n
+  let margin1 = (wlf1-flip1)*1e12
+  let margin3 = (wlf3-flip3)*1e12
+  let ratio1 = (wlf1-wlr1)/(flip1-wlr1)
+  let ratio3 = (wlf3-wlr3)/(flip3-wlr3)
+  echo "flip_to_wl_fall_code{$c}_ps = $&margin1"
+  echo "flip_to_wl_fall_code{$c}_ps = $&margin3"
+  echo "write_pulse_ratio = $&ratio1"
+  echo "write_pulse_ratio = $&ratio3"
+  let read0 = out0 lt supply/2
+  let read1 = out1 gt supply/2
+  echo "reads_right_code{$c} = $&read0"
+  echo "reads_right_code{$c} = $&read1"
+end
+.endc
+.end

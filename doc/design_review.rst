@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the specification and the plan, and a second
+set of cases was later found by reading the plan and the specification. Each finding below was worked into the
+first transistor-level cut. The last column names the bench or run in this project that covers it. A finding
+whose part is not built yet is listed in ``signoff/pending`` and says so here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The replica ended the write pulse as it ends a read, so codes 0 to 2 could not flip the far cell.
+     - Serious
+     - In a write, RBL carries every trim unit and a write bank of 24 units joined by the registered write
+       enable, which TRIM does not touch. The write drivers are enabled from the precharge-off signal.
+     - ``write_margin`` bench at codes 0 and 7, project row ``write_pulse``; the row ``pattern``.
+   * - R2
+     - The fixed trip-to-SAE delay added 100 to 250 mV to the differential.
+     - Serious
+     - RWL leads WL by a copy of the trip-to-SAE chain (trip gate, latch gates with their loads, the SAE
+       driver with a dummy load). Access devices of 0.42/1.2 hold the bitline slew near 1.6 mV/ps at tt.
+     - ``replica`` bench (lead error, differential at all eight codes), rows ``dv_default`` and ``dv_trimmed``.
+   * - R3
+     - DOUT followed the written bitlines through the isolation devices during a write.
+     - Serious
+     - ``dout_latch`` is set and reset only through STROBE, which is derived from SAE.
+     - ``pattern`` bench checks DOUT at the end of every cycle, writes included.
+   * - R4
+     - C_BL left out the latch nodes, and the latch was sized for 15 mV of offset.
+     - Serious
+     - Latch NMOS 3/0.3 and PMOS 2/0.3. C_BL with the latch nodes is 27.5 fF at tt.
+     - ``offset`` bench (row ``sa_offset``), ``replica`` bench prints ``cbl_ff``.
+   * - R5
+     - CLK to WL at ss was budgeted at a typical figure.
+     - Moderate
+     - The budget reads 1.4 ns to WL at ss.
+     - ``pattern`` bench prints CLK to WL, WL to SAE and SAE to DOUT beside ``access_ns``.
+   * - R6
+     - Equal data in every word hid a swapped predecoder output.
+     - Moderate
+     - Bit b of word w is the parity of w AND b, and each write is followed by a read of another word.
+     - ``make check-predecoder-swap`` runs the pattern on a copy with two predecoder outputs exchanged.
+   * - R7
+     - The replica equation used the wrong swing, and the skewed corners were misread.
+     - Moderate
+     - The model uses VDD - V_M(corner). The corners are sf (fast nfet, slow pfet) hot and fs cold.
+     - Row ``model_agreement`` at sf and fs. The model is not built yet.
+   * - R8
+     - Clearing the self-test's fail also reset the trim code.
+     - Moderate
+     - start clears done and fail; rst_n is the power-up reset only.
+     - Row ``bist_bench``. The self-test is not built yet.
+   * - R9
+     - A first pass at code 7 was kept with no guard step, and the reject branches were never run.
+     - Moderate
+     - A first pass above code 6, or no pass, rejects the part.
+     - ``tests/test_trim.py`` with first passes at 0, 6, 7 and none. The run with a planted latch threshold shift
+       is not made yet.
+   * - R10
+     - The CI time budget left out faults, builds and layout.
+     - Moderate
+     - Faults aim at short benches. The timed CI run is in the README.
+     - A whole CI run on a clean clone.
+   * - R11
+     - The energy table was converted to current wrongly.
+     - Minor
+     - The table reads about 71 uA against 150 uA.
+     - Row ``supply_current``.
+   * - S1
+     - A write after a long run of reads connects trim units and the write bank sitting near 0 V to RBL, which
+       drops to about VDD/2 at once and ends the write pulse.
+     - Serious
+     - Each idle unit is held at VDD by its own keeper PMOS, and the RBL precharge stays on until just before
+       RWL rises.
+     - ``write_margin`` starts with every unit at 0 V and writes in its first cycle.
+   * - S2
+     - The kept trim code is lost at power-up, because the trim register resets to 4.
+     - Serious
+     - The self-test's trim register must load from the SoC outside test mode too, and the datasheet must say
+       that the SoC reloads the kept code after every reset.
+     - Not built yet (self-test logic and datasheet).
+   * - S3
+     - Data of w times 0x1111 cannot show two exchanged data columns.
+     - Moderate
+     - The parity pattern of R6 gives every column and every word its own data.
+     - ``tests/test_pattern.py`` checks that exchanged columns 3 and 7 give bit errors.
+   * - S4
+     - The undelayed trip ended WLEN before or just as the wordline opened.
+     - Serious
+     - WLEN is ended by the trip delayed through the same chain that fires SAE, so the far wordline is high at SAE.
+     - ``replica`` bench, project row ``replica_far_wordline`` at code 0.
+   * - S5
+     - The bench trimmed again at each corner, so no code was carried from the tester's condition.
+     - Moderate
+     - The search runs at 1.62 V and 25 C on the corner's process, and the kept code is measured at the corner's
+       own supply and temperature.
+     - ``trim`` bench, row ``dv_trimmed``.
