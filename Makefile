@@ -3,6 +3,8 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
+# a macro-level ngspice run holds about 3 GB, so six at once fit in 24 GB
+SIGNOFF_JOBS ?= 6
 
 .PHONY: all deps netlist sim-pattern test signoff check-predecoder-swap
 
@@ -28,7 +30,7 @@ test: deps netlist
 	$(PYTHON) -m pytest -q tests
 
 signoff: deps netlist
-	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 # a copy of the macro with two predecoder outputs exchanged must fail the pattern
 check-predecoder-swap: netlist

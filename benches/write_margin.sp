@@ -14,7 +14,8 @@ vio vio 0 {vdd}
 * pins through kit buffers, 10 ns cycles: write 0, read, write 1, read, all at word 15
 vclk clks 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 ven ens 0 {vdd}
-vwr wrs 0 pwl(0 {vdd} 10.9n {vdd} 11n 0 20.9n 0 21n {vdd} 30.9n {vdd} 31n 0)
+* the first write comes from the read state: the registered write enable rises just after the first clock edge
+vwr wrs 0 pwl(0 0 2.2n 0 2.3n {vdd} 10.9n {vdd} 11n 0 20.9n 0 21n {vdd} 30.9n {vdd} 31n 0)
 vd ds 0 pwl(0 0 20.9n 0 21n {vdd})
 vtrim0 t0s 0 {t0}
 vtrim1 t1s 0 {t1}
@@ -81,6 +82,14 @@ cload dout 0 10f
 .ic v(xrep.xwb21.x)=0
 .ic v(xrep.xwb22.x)=0
 .ic v(xrep.xwb23.x)=0
+.ic v(xrep.xwb24.x)=0
+.ic v(xrep.xwb25.x)=0
+.ic v(xrep.xwb26.x)=0
+.ic v(xrep.xwb27.x)=0
+.ic v(xrep.xwb28.x)=0
+.ic v(xrep.xwb29.x)=0
+.ic v(xrep.xwb30.x)=0
+.ic v(xrep.xwb31.x)=0
 * far cell of the critical column holds 1, so the first write flips it
 .ic v(xcol.xcell15.q)={vdd} v(xcol.xcell15.qb)=0
 

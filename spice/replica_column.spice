@@ -52,6 +52,14 @@ xwb20 RBL VSS WE VDD VSS trim_load
 xwb21 RBL VSS WE VDD VSS trim_load
 xwb22 RBL VSS WE VDD VSS trim_load
 xwb23 RBL VSS WE VDD VSS trim_load
+xwb24 RBL VSS WE VDD VSS trim_load
+xwb25 RBL VSS WE VDD VSS trim_load
+xwb26 RBL VSS WE VDD VSS trim_load
+xwb27 RBL VSS WE VDD VSS trim_load
+xwb28 RBL VSS WE VDD VSS trim_load
+xwb29 RBL VSS WE VDD VSS trim_load
+xwb30 RBL VSS WE VDD VSS trim_load
+xwb31 RBL VSS WE VDD VSS trim_load
 
 * precharge, and a nand2 with tied inputs as the trip inverter: its high threshold shortens the replica swing
 xpre RBL RBL RBLPREB VDD precharge
