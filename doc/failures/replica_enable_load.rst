@@ -6,7 +6,7 @@ enable fired just as the wordline opened and both reads resolved on the wordline
 
 Cause
 -----
-WLEN drives the C input of all 16 row nand3 gates, but RWLEN drove only the replica row's nand3. The lead
+WLEN drives the C input of all 16 row nand3 gates, but RWLEN drove only the replica row's nand3. The RWL lead
 carried about 110 ps of load difference on top of the copied chain. The bench also left wordline 15 with
 one cell's gate load instead of sixteen.
 

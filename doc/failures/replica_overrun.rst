@@ -12,6 +12,6 @@ was a copy of the gates after the trip gate only, so the bitline kept dischargin
 
 Fix
 ---
-The lead chain in ``control`` now starts with a copy of the trip gate (a nand2 with tied inputs, driven from
+The RWL lead chain in ``control`` now starts with a copy of the trip gate (a nand2 with tied inputs, driven from
 the stage before CKD) and a long-channel inverter pair (L = 0.275 um) that stands for RBL passing the trip
-threshold. The lead then matches the replica path to within 50 ps at every corner.
+threshold. The RWL lead then matches the replica path to within 50 ps at every corner.
