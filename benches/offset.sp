@@ -1,6 +1,5 @@
 * sense amplifier input offset by bisection on the bitline differential
 
-.param vdd=1.8
 .param dv=0
 .param cdraw=40f
 .param idraw={cdraw * 1e-3 / 1n}

@@ -18,7 +18,7 @@ whose part is not built yet is listed in ``signoff/pending`` and says so here.
    * - R1
      - The replica ended the write pulse as it ends a read, so codes 0 to 2 could not flip the far cell.
      - Serious
-     - In a write, RBL carries every trim unit and a write bank of 24 units joined by the registered write
+     - In a write, RBL carries every trim unit and a write bank of 32 units joined by the registered write
        enable, which TRIM does not touch. The write drivers are enabled from the precharge-off signal.
      - ``write_margin`` bench at codes 0 and 7, project row ``write_pulse``; the row ``pattern``.
    * - R2

@@ -189,6 +189,13 @@ def test_command_keeps_code_and_measures_it(tmp_path):
     assert kept.startswith("wisrep trim, code 4,")
 
 
+def test_command_stops_at_the_first_pass(tmp_path):
+    done = command(tmp_path, first_pass=3)
+    assert figure(done.stdout, "pass_code3") == [1]
+    assert not figure(done.stdout, "pass_code4")
+    assert not (tmp_path / "run" / "trim_code4.sp").exists()
+
+
 def test_command_rejects_without_a_figure(tmp_path):
     done = command(tmp_path, first_pass=7)
     assert done.returncode != 0

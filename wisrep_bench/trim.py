@@ -153,11 +153,14 @@ def run(vdd, temp):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
+    # like the tester, stop at the first code that passes
     results = []
     for code in CODES:
         name = f"trim_code{code}"
         waves = simulate(folder, name, deck(code, header, netlist, f"{name}.dat", True), TESTER_VDD, TESTER_TEMP)
         results.append(evaluate(waves, code, TESTER_VDD))
+        if results[-1].passed:
+            break
     for result in results:
         print(f"pass_code{result.code} = {int(result.passed)}")
         print(f"dv_code{result.code}_mv = {result.dv_zero_mv:.6g}")
