@@ -105,6 +105,8 @@ foreach c 0 1 2 3 4 5 6 7
     echo "rwl_to_wl_ps = $&lead_ps"
     echo "trip_to_sae_ps = $&trip_to_sae_ps"
     echo "lead_error_ps = $&lead_error_ps"
+    let slew = dv0_mv / ((sae_at - wl_at)*1e12)
+    echo "bl_slew_mv_per_ps = $&slew"
     meas tran qstep integ i(vstep) from=4n to=10n
     let cbl_ff = qstep/0.2*1e15
     echo "cbl_ff = $&cbl_ff"

@@ -168,6 +168,11 @@ def test_replica_timing_at_code_four(replica):
         assert replica[name] == [pytest.approx(value, rel=1e-3)], name
 
 
+def test_replica_average_bitline_slew(replica):
+    # 120 mV at code 4 over the 650 ps from WL to SAE
+    assert replica["bl_slew_mv_per_ps"] == [pytest.approx(120 / 650, rel=0.01)]
+
+
 def test_replica_bitline_capacitance(replica):
     assert replica["cbl_ff"] == [pytest.approx(150, abs=0.5)]
 

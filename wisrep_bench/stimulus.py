@@ -22,6 +22,8 @@ EDGE = 100e-12
 RAMP = 20e-9
 FIRST_RISE = 60e-9
 TAIL = 1e-9
+# Longer steps move the differential at SAE, by 5 mV at 100 ps, and with 1 ns steps the far cell
+# misreads at code 0, so every step is held to 50 ps.
 MAX_STEP = 50e-12
 
 DRIVER = "sky130_fd_sc_hd__buf_2"
