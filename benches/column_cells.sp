@@ -1,6 +1,5 @@
 * column cells: bitline capacitance, read of 1, write of 0, precharge restore and read of 0
 
-.param vdd=1.8
 .param cwire=18.5f
 
 vdd vdd 0 {vdd}

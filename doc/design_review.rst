@@ -46,7 +46,9 @@ whose part is not built yet is listed in ``signoff/pending`` and says so here.
      - Equal data in every word hid a swapped predecoder output.
      - Moderate
      - Bit b of word w is the parity of w AND b, and each write is followed by a read of another word.
-     - ``make check-predecoder-swap`` runs the pattern on a copy with two predecoder outputs exchanged.
+     - ``make check-predecoder-swap`` runs the pattern at tt on a copy with predecoder outputs PA1 and PA2
+       exchanged. Its one run, outside CI, failed row ``pattern_typical``: in the read of word 1 in cycle 6,
+       wordline 1 never rises, and the measurement stops there.
    * - R7
      - The replica equation used the wrong swing, and the skewed corners were misread.
      - Moderate

@@ -34,7 +34,25 @@ is simulated on transistors in ngspice 45 with the kit's nfet_01v8 and pfet_01v8
 Figures from `signoff run signoff/wisrep.toml` in a clean clone (the CI run recorded below), on the schematic with
 estimated wire loads. The drawn core is not built yet, so no figure here comes from an extracted layout.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Other corners | Status |
+|---|---|---|---|---|---|
+| Pattern, bits read wrong, typical (`pattern_typical`) | 0 | 0 | tt | | met |
+| Pattern, bits read wrong (`pattern`) | 0 | 128 | ss | 0 at tt, ff, sf, fs | not met |
+| Read access, CLK to DOUT (`read_access`) | at most 5 ns | 5.13 ns | ss | 2.31 to 3.57 ns | not met |
+| Differential at SAE, default code (`dv_default`) | 80 to 250 mV | 73.4 mV | ss | 94.5 to 249.3 mV | not met |
+| Supply current, 50 MHz (`supply_current`) | at most 150 uA | 215 uA | tt | | not met |
+| Read SNM (`read_snm`) | at least 150 mV | 402 mV | sf | up to 505 mV | met |
+| Read SNM, worst of 50 mismatch samples, 1.62 V, 85 C (`read_snm_mismatch`) | at least 90 mV | 396 mV | tt | | met |
+| Write trip (`write_trip`) | at least 0.35 V | 0.562 V | fs | up to 0.708 V | met |
+| Sense amplifier offset sigma, 50 samples (`sa_offset`) | at most 12 mV | 7.33 mV | tt | | met |
+| Differential after trim (`dv_trimmed`) | 40 to 180 mV | 184 mV, and a misread at ss | ff | 84.7 mV (fs) to 146 mV (sf) | not met |
+| Replica differential at code 0 (`replica_dv_code0`, own) | at least 40 mV | 123 mV | tt | up to 164 mV | met |
+| Far wordline at SAE, code 0 (`replica_far_wordline`, own) | at least 90 % | 92.4 % | ss | up to 95.1 % | met |
+| Write pulse over far-cell flip time (`write_pulse`, own) | at least 2 | 2.08 | ff | up to 2.90 | met |
+
+At tt the pattern reads in 2.89 ns, of which CLK to WL is 1.89 ns, WL to SAE 0.21 ns and SAE to DOUT 0.79 ns. The
+kept trim code is 1 at every corner, because the search at 1.62 V and 25 C passes code 0 on every process. The
+model, the self-test logic and its flow rows are not built yet and are not measured.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
@@ -42,7 +60,7 @@ Rows not met, and parts not built yet, are listed in `signoff/pending` with thei
 
 ```
 make sim-pattern     # the write and read pattern on the whole macro at tt
-make test            # the pytest suite of the bench software
+make test            # the pytest suite of the measurements and the trim procedure
 ```
 
 Both install numpy, scipy and pytest from PyPI when they are missing. The flow needs ngspice 45, xschem, the sky130A
