@@ -25,7 +25,8 @@ whose part is not built yet is listed in ``signoff/pending`` and says so here.
      - The fixed trip-to-SAE delay added 100 to 250 mV to the differential.
      - Serious
      - RWL leads WL by a copy of the trip-to-SAE chain (trip gate, latch gates with their loads, the SAE
-       driver with a dummy load). Access devices of 0.42/1.2 hold the bitline slew near 1.6 mV/ps at tt.
+       driver with a dummy load). Access devices of 0.42/1.2 set the cell current. In the CI run the average
+       bitline slew from WL to SAE is 0.90 mV/ps at tt and 1.14 mV/ps at ff.
      - ``replica`` bench (lead error, differential at all eight codes), rows ``dv_default`` and ``dv_trimmed``.
    * - R3
      - DOUT followed the written bitlines through the isolation devices during a write.
@@ -41,7 +42,9 @@ whose part is not built yet is listed in ``signoff/pending`` and says so here.
      - CLK to WL at ss was budgeted at a typical figure.
      - Moderate
      - The budget reads 1.4 ns to WL at ss.
-     - ``pattern`` bench prints CLK to WL, WL to SAE and SAE to DOUT beside ``access_ns``.
+     - ``pattern`` bench prints CLK to WL, WL to SAE and SAE to DOUT beside ``access_ns``. In the first whole
+       run on the schematic, CLK to WL is 1.89 ns at tt and 2.79 ns at ss, twice the budget, and ``read_access``
+       misses at ss (5.13 ns). Both are listed in ``signoff/pending``.
    * - R6
      - Equal data in every word hid a swapped predecoder output.
      - Moderate
@@ -74,7 +77,8 @@ whose part is not built yet is listed in ``signoff/pending`` and says so here.
      - The energy table was converted to current wrongly.
      - Minor
      - The table reads about 71 uA against 150 uA.
-     - Row ``supply_current``.
+     - Row ``supply_current``, which measures 215 uA at tt on the schematic, unmet and listed in
+       ``signoff/pending`` (``doc/failures/supply_current.rst``).
    * - S1
      - A write after a long run of reads connects trim units and the write bank sitting near 0 V to RBL, which
        drops to about VDD/2 at once and ends the write pulse.
@@ -103,4 +107,5 @@ whose part is not built yet is listed in ``signoff/pending`` and says so here.
      - Moderate
      - The search runs at 1.62 V and 25 C on the corner's process, and the kept code is measured at the corner's
        own supply and temperature.
-     - ``trim`` bench, row ``dv_trimmed``.
+     - ``trim`` bench, row ``dv_trimmed``. Carried to the corner, the kept code misreads at ss cold and gives
+       184 mV at ff, so the row is unmet and listed (``doc/failures/trim_guard_at_ff.rst``).

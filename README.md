@@ -31,7 +31,7 @@ is simulated on transistors in ngspice 45 with the kit's nfet_01v8 and pfet_01v8
 
 ## Results
 
-Figures from `signoff run signoff/wisrep.toml` in a clean clone (the CI run recorded below), on the schematic with
+Figures from `signoff run signoff/wisrep.toml` in the CI run on a clean clone recorded below, on the schematic with
 estimated wire loads. The drawn core is not built yet, so no figure here comes from an extracted layout.
 
 | Row | Limit | Worst | Where | Other corners | Status |
@@ -66,7 +66,7 @@ make test            # the pytest suite of the measurements and the trim procedu
 Both install numpy, scipy and pytest from PyPI when they are missing. The flow needs ngspice 45, xschem, the sky130A
 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run` judges every configuration in
 `signoff/`; only a last line of SIGNOFF PASS is signed off. `make signoff` runs it on each configuration, and
-`.ci/run` builds everything from source, runs the tests and then `make signoff`.
+`.ci/run` builds everything from source, runs the tests, prints `signoff/pending` and then runs `make signoff`.
 
 | target | what it does |
 |---|---|
@@ -90,4 +90,21 @@ PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff r
 
 ## CI time
 
-CI_TIME
+One whole `.ci/run` on a clean clone of commit 6842c9f, with an empty HOME, took 3657 s on the 8 cores and
+24 GB of this machine. The pytest suite took 12 s, and `signoff run` gave SIGNOFF OPEN after 3640 s of simulation,
+with six runs at a time (`SIGNOFF_JOBS`, set by the memory of about 3 GB that each whole-macro run holds). The time
+of each bench, from the first to the last file of its run folder, was:
+
+| bench | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| pattern | 3004 s | 3007 s | 2989 s | 2961 s | 3016 s |
+| trim (two macro runs each) | 691 s | 681 s | 684 s | 681 s | 678 s |
+| replica (eight codes) | 480 s | 479 s | 478 s | 483 s | 487 s |
+| write_margin | 121 s | 107 s | 106 s | 106 s | 104 s |
+| snm | under 1 s | 1 s | 1 s | 1 s | 1 s |
+| write_trip | 1 s | 1 s | 1 s | 1 s | 1 s |
+
+The 50 mismatch samples of `snm` (1.62 V, 85 C) took 28 s in all, the 50 samples of `offset` at tt 248 s, and the
+planted fault 2 s. The pattern bench sets the time of the whole run, because the five corners start together and
+each simulates 1.66 us of the whole macro (about 3,600 transistors) in steps of at most 50 ps. CI therefore takes
+about an hour, twice the 30 minutes aimed at.
