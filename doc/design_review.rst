@@ -3,8 +3,8 @@ Design review
 
 Findings R1 to R11 come from a review of the plan made before design from the specification and the plan
 alone. Cases S1 to S5 were later found by reading the same two documents. Each finding that held was worked into
-the first transistor-level cut, or is listed where its part is not built yet. The last column names the bench or run in this project that covers it. A finding
-whose part is not built yet is listed in ``signoff/pending`` and says so here.
+the first transistor-level cut. The last column names the bench or run in this project that covers it. A
+finding whose part is not built yet is listed in ``signoff/pending`` and says so here.
 
 .. list-table::
    :header-rows: 1
