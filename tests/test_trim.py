@@ -111,14 +111,14 @@ def test_missing_column_is_an_error(tmp_path):
 # ngspice log
 
 def test_good_log_passes():
-    trim.check_log((CASES / "trim_log_good.log").read_text(), 25, "good")
+    trim.check_log((CASES / "trim_output_good.txt").read_text(), 25, "good")
 
 
 @pytest.mark.parametrize("name, message", [
-    ("trim_log_error.log", "unknown subckt"),
-    ("trim_log_aborted.log", "Timestep too small"),
-    ("trim_log_truncated.log", "no analysis"),
-    ("trim_log_wrong_temp.log", "-40 C, not 25 C"),
+    ("trim_output_error.txt", "unknown subckt"),
+    ("trim_output_aborted.txt", "Timestep too small"),
+    ("trim_output_truncated.txt", "no analysis"),
+    ("trim_output_wrong_temp.txt", "-40 C, not 25 C"),
 ])
 def test_bad_log_fails(name, message):
     with pytest.raises(BenchError, match=message):
