@@ -1,9 +1,13 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from wisrep_bench import trim  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 BENCHES = HERE.parent / "benches"
@@ -12,8 +16,8 @@ VDD = 1.8
 
 # ngspice settings of the signoff runs
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unknown subckt|"
-                   r"undefined parameter|no such vector|no simulations run", re.I)
+# the trim bench's ngspice errors, and two that only a deck run shows
+ERROR = re.compile(rf"{trim.LOG_ERRORS.pattern}|no such vector|no simulations run", re.I | re.M)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S.*)$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
