@@ -11,28 +11,33 @@ replica timing and differential at every trim code
 vdd vdd 0 {vdd}
 vio vio 0 {vdd}
 
-* pins through kit buffers, 10 ns cycles: write 0, read, write 1, read, all at word 15
+* pins through kit buffers, 10 ns cycles at word 15: write 0, read, read, write 1, read, read
 vclk clks 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
-ven ens 0 {vdd}
-vwr wrs 0 pwl(0 {vdd} 10.9n {vdd} 11n 0 20.9n 0 21n {vdd} 30.9n {vdd} 31n 0)
-vd ds 0 pwl(0 0 20.9n 0 21n {vdd})
+vcsb csbs 0 0
+vweb webs 0 pwl(0 0 6.9n 0 7n {vdd} 26.9n {vdd} 27n 0 36.9n 0 37n {vdd})
+vd ds 0 pwl(0 0 26.9n 0 27n {vdd})
 vtrim0 t0s 0 {t0}
 vtrim1 t1s 0 {t1}
 vtrim2 t2s 0 {t2}
 xbclk clks 0 0 vio vio clk sky130_fd_sc_hd__buf_2
-xben ens 0 0 vio vio en sky130_fd_sc_hd__buf_2
-xbwr wrs 0 0 vio vio wr sky130_fd_sc_hd__buf_2
+xbcsb csbs 0 0 vio vio csb sky130_fd_sc_hd__buf_2
+xbweb webs 0 0 vio vio web sky130_fd_sc_hd__buf_2
 xbd ds 0 0 vio vio d sky130_fd_sc_hd__buf_2
 xbt0 t0s 0 0 vio vio trim0 sky130_fd_sc_hd__buf_2
 xbt1 t1s 0 0 vio vio trim1 sky130_fd_sc_hd__buf_2
 xbt2 t2s 0 0 vio vio trim2 sky130_fd_sc_hd__buf_2
+
+* registered enables, as in the macro, so the trim and bank units switch when they do there
+xregcs csb ckb csq en vdd 0 dff
+xregwe web ckb weq wr vdd 0 dff
 
 * device under test: control, decoder at word 15, replica column, critical column
 xctl clk en wr trip ckb preb wen wlen rwlen rblpreb sae strobe vdd 0 control
 xdec vdd 0 vdd 0 vdd 0 vdd 0 wlen rwlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 row_decoder
 xrep rbl rwl trim0 trim1 trim2 wr rblpreb trip vdd 0 replica_column
 xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 preb wen d sae strobe dout vdd 0 column
-* the other 15 columns as loads on the shared lines and on wordline 15
+
+* the other 15 columns: cells on wordline 15, sense amplifiers on SAE, output latches on STROBE
 xwl15load0 vdd vdd wl15 vdd 0 bitcell
 xwl15load1 vdd vdd wl15 vdd 0 bitcell
 xwl15load2 vdd vdd wl15 vdd 0 bitcell
@@ -48,10 +53,42 @@ xwl15load11 vdd vdd wl15 vdd 0 bitcell
 xwl15load12 vdd vdd wl15 vdd 0 bitcell
 xwl15load13 vdd vdd wl15 vdd 0 bitcell
 xwl15load14 vdd vdd wl15 vdd 0 bitcell
-csae sae 0 87f
+xsaload0 vdd vdd sae sal0 salb0 vdd 0 sense_amp
+xsaload1 vdd vdd sae sal1 salb1 vdd 0 sense_amp
+xsaload2 vdd vdd sae sal2 salb2 vdd 0 sense_amp
+xsaload3 vdd vdd sae sal3 salb3 vdd 0 sense_amp
+xsaload4 vdd vdd sae sal4 salb4 vdd 0 sense_amp
+xsaload5 vdd vdd sae sal5 salb5 vdd 0 sense_amp
+xsaload6 vdd vdd sae sal6 salb6 vdd 0 sense_amp
+xsaload7 vdd vdd sae sal7 salb7 vdd 0 sense_amp
+xsaload8 vdd vdd sae sal8 salb8 vdd 0 sense_amp
+xsaload9 vdd vdd sae sal9 salb9 vdd 0 sense_amp
+xsaload10 vdd vdd sae sal10 salb10 vdd 0 sense_amp
+xsaload11 vdd vdd sae sal11 salb11 vdd 0 sense_amp
+xsaload12 vdd vdd sae sal12 salb12 vdd 0 sense_amp
+xsaload13 vdd vdd sae sal13 salb13 vdd 0 sense_amp
+xsaload14 vdd vdd sae sal14 salb14 vdd 0 sense_amp
+xoutload0 vdd vdd strobe outl0 vdd 0 dout_latch
+xoutload1 vdd vdd strobe outl1 vdd 0 dout_latch
+xoutload2 vdd vdd strobe outl2 vdd 0 dout_latch
+xoutload3 vdd vdd strobe outl3 vdd 0 dout_latch
+xoutload4 vdd vdd strobe outl4 vdd 0 dout_latch
+xoutload5 vdd vdd strobe outl5 vdd 0 dout_latch
+xoutload6 vdd vdd strobe outl6 vdd 0 dout_latch
+xoutload7 vdd vdd strobe outl7 vdd 0 dout_latch
+xoutload8 vdd vdd strobe outl8 vdd 0 dout_latch
+xoutload9 vdd vdd strobe outl9 vdd 0 dout_latch
+xoutload10 vdd vdd strobe outl10 vdd 0 dout_latch
+xoutload11 vdd vdd strobe outl11 vdd 0 dout_latch
+xoutload12 vdd vdd strobe outl12 vdd 0 dout_latch
+xoutload13 vdd vdd strobe outl13 vdd 0 dout_latch
+xoutload14 vdd vdd strobe outl14 vdd 0 dout_latch
+
+* wires as in the macro, and the precharge and write gates of the other columns
+csae sae 0 12f
+cstrobe strobe 0 12f
 cpreb preb 0 60f
 cwen wen 0 60f
-cstrobe strobe 0 30f
 xload dout 0 0 vio vio doutb sky130_fd_sc_hd__inv_1
 cload dout 0 10f
 
@@ -60,52 +97,78 @@ vstep blq 0 pwl(0 {vdd} 5n {vdd} 5.2n {vdd-0.2})
 vblbq blbq 0 {vdd}
 xcolq blq blbq 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 doutq vdd 0 column
 
-.tran 20p 40n 0 20p
+.options klu
+.tran 20p 60n 0 20p
 .control
 set num_threads=1
 option noinit
-let codes = vector(8)
 foreach c 0 1 2 3 4 5 6 7
   alterparam code=$c
   reset
-  tran 20p 40n 0 20p
-  meas tran trip_at when v(trip)={vdd/2} rise=2
-  meas tran rbl_at when v(rbl)={vdd/2} fall=2
-  meas tran rwl_at when v(rwl)={vdd/2} rise=2
-  meas tran wl_at when v(wl15)={vdd/2} rise=2
-  meas tran sae_at when v(sae)={vdd/2} rise=1
-  meas tran clk_at when v(clk)={vdd/2} rise=2
-  meas tran bl0 find v(bl) when v(sae)={vdd/2} rise=1
-  meas tran blb0 find v(blb) when v(sae)={vdd/2} rise=1
-  meas tran bl1 find v(bl) when v(sae)={vdd/2} rise=2
-  meas tran blb1 find v(blb) when v(sae)={vdd/2} rise=2
+  tran 20p 60n 0 20p
   meas tran supply find v(vdd) at=1n
-  meas tran out0 find v(dout) at=19.9n
-  meas tran out1 find v(dout) at=39.9n
-  let dv0_mv = (blb0-bl0)*1000
-  let dv1_mv = (bl1-blb1)*1000
-  echo "dv_code{$c}_mv = $&dv0_mv"
-  echo "dv_code{$c}_mv = $&dv1_mv"
-  let read0 = out0 lt supply/2
-  let read1 = out1 gt supply/2
-  echo "reads_right_code{$c} = $&read0 $&read1"
+
+  * reads of 0 after a write and after a read, then of 1: signed, positive toward the stored data
+  meas tran bl1 find v(bl) when v(sae)={vdd/2} rise=1
+  meas tran blb1 find v(blb) when v(sae)={vdd/2} rise=1
+  meas tran bl2 find v(bl) when v(sae)={vdd/2} rise=2
+  meas tran blb2 find v(blb) when v(sae)={vdd/2} rise=2
+  meas tran bl3 find v(bl) when v(sae)={vdd/2} rise=3
+  meas tran blb3 find v(blb) when v(sae)={vdd/2} rise=3
+  meas tran bl4 find v(bl) when v(sae)={vdd/2} rise=4
+  meas tran blb4 find v(blb) when v(sae)={vdd/2} rise=4
+  let dv_write0 = (blb1-bl1)*1000
+  let dv_read0 = (blb2-bl2)*1000
+  let dv_write1 = (bl3-blb3)*1000
+  let dv_read1 = (bl4-blb4)*1000
+  echo "dv_code{$c}_mv = $&dv_write0"
+  echo "dv_code{$c}_mv = $&dv_read0"
+  echo "dv_code{$c}_mv = $&dv_write1"
+  echo "dv_code{$c}_mv = $&dv_read1"
+  echo "dv_after_write_code{$c}_mv = $&dv_write0 $&dv_write1"
+  echo "dv_after_read_code{$c}_mv = $&dv_read0 $&dv_read1"
+
+  * latch nodes as the isolation turns off
+  meas tran sa1 find v(xcol.sa) when v(xcol.xsense.saei)={vdd/2} rise=1
+  meas tran sab1 find v(xcol.sab) when v(xcol.xsense.saei)={vdd/2} rise=1
+  meas tran sa3 find v(xcol.sa) when v(xcol.xsense.saei)={vdd/2} rise=3
+  meas tran sab3 find v(xcol.sab) when v(xcol.xsense.saei)={vdd/2} rise=3
+  let latch0 = (sab1-sa1)*1000
+  let latch1 = (sa3-sab3)*1000
+  echo "latch_code{$c}_mv = $&latch0 $&latch1"
+
+  meas tran out1 find v(dout) at=21.9n
+  meas tran out2 find v(dout) at=31.9n
+  meas tran out3 find v(dout) at=51.9n
+  meas tran out4 find v(dout) at=59.9n
+  let right = (out1 lt supply/2) + (out2 lt supply/2) + (out3 gt supply/2) + (out4 gt supply/2)
+  echo "reads_right_code{$c} = $&right"
+
   if $c = 0
-    meas tran wl_at_sae find v(wl15) when v(sae)={vdd/2} rise=1
+    meas tran wl_at_sae find v(wl15) when v(sae)={vdd/2} rise=2
     let far_wl_pct = wl_at_sae/supply*100
     echo "far_wl_at_sae_pct = $&far_wl_pct"
   end
   if $c = 4
+    * window terms of the read after a read of 0
+    meas tran clk_at when v(clk)={vdd/2} rise=3
+    meas tran rwl_at when v(rwl)={vdd/2} rise=3
+    meas tran wl_at when v(wl15)={vdd/2} rise=3
+    meas tran rbl_at when v(rbl)={vdd/2} fall=3
+    meas tran sae_at when v(sae)={vdd/2} rise=2
     let trip_ps = (rbl_at - rwl_at)*1e12
     let sae_ns = (sae_at - clk_at)*1e9
     let lead_ps = (wl_at - rwl_at)*1e12
     let trip_to_sae_ps = (sae_at - rbl_at)*1e12
     let lead_error_ps = lead_ps - trip_to_sae_ps
+    let window_ps = (sae_at - wl_at)*1e12
+    let slew = dv_read0 / window_ps
     echo "trip_ps = $&trip_ps"
     echo "sae_ns = $&sae_ns"
     echo "rwl_to_wl_ps = $&lead_ps"
     echo "trip_to_sae_ps = $&trip_to_sae_ps"
     echo "lead_error_ps = $&lead_error_ps"
-    let slew = dv0_mv / ((sae_at - wl_at)*1e12)
+    echo "window_ps = $&window_ps"
     echo "bl_slew_mv_per_ps = $&slew"
     meas tran qstep integ i(vstep) from=4n to=10n
     let cbl_ff = qstep/0.2*1e15

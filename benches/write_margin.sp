@@ -58,38 +58,7 @@ cload dout 0 10f
 
 * every trim unit and write bank unit starts discharged, as after a long run of reads
 .ic v(xrep.xt0.x)=0 v(xrep.xt1a.x)=0 v(xrep.xt1b.x)=0 v(xrep.xt2a.x)=0 v(xrep.xt2b.x)=0 v(xrep.xt2c.x)=0 v(xrep.xt2d.x)=0
-.ic v(xrep.xwb0.x)=0
-.ic v(xrep.xwb1.x)=0
-.ic v(xrep.xwb2.x)=0
-.ic v(xrep.xwb3.x)=0
-.ic v(xrep.xwb4.x)=0
-.ic v(xrep.xwb5.x)=0
-.ic v(xrep.xwb6.x)=0
-.ic v(xrep.xwb7.x)=0
-.ic v(xrep.xwb8.x)=0
-.ic v(xrep.xwb9.x)=0
-.ic v(xrep.xwb10.x)=0
-.ic v(xrep.xwb11.x)=0
-.ic v(xrep.xwb12.x)=0
-.ic v(xrep.xwb13.x)=0
-.ic v(xrep.xwb14.x)=0
-.ic v(xrep.xwb15.x)=0
-.ic v(xrep.xwb16.x)=0
-.ic v(xrep.xwb17.x)=0
-.ic v(xrep.xwb18.x)=0
-.ic v(xrep.xwb19.x)=0
-.ic v(xrep.xwb20.x)=0
-.ic v(xrep.xwb21.x)=0
-.ic v(xrep.xwb22.x)=0
-.ic v(xrep.xwb23.x)=0
-.ic v(xrep.xwb24.x)=0
-.ic v(xrep.xwb25.x)=0
-.ic v(xrep.xwb26.x)=0
-.ic v(xrep.xwb27.x)=0
-.ic v(xrep.xwb28.x)=0
-.ic v(xrep.xwb29.x)=0
-.ic v(xrep.xwb30.x)=0
-.ic v(xrep.xwb31.x)=0
+.ic v(xrep.xwb.x)=0
 * far cell of the critical column holds 1, so the first write flips it
 .ic v(xcol.xcell15.q)={vdd} v(xcol.xcell15.qb)=0
 

@@ -28,38 +28,7 @@ xt2c RBL TRIM2 WE VDD VSS trim_load
 xt2d RBL TRIM2 WE VDD VSS trim_load
 
 * write bank, joined by the registered write enable alone
-xwb0 RBL VSS WE VDD VSS trim_load
-xwb1 RBL VSS WE VDD VSS trim_load
-xwb2 RBL VSS WE VDD VSS trim_load
-xwb3 RBL VSS WE VDD VSS trim_load
-xwb4 RBL VSS WE VDD VSS trim_load
-xwb5 RBL VSS WE VDD VSS trim_load
-xwb6 RBL VSS WE VDD VSS trim_load
-xwb7 RBL VSS WE VDD VSS trim_load
-xwb8 RBL VSS WE VDD VSS trim_load
-xwb9 RBL VSS WE VDD VSS trim_load
-xwb10 RBL VSS WE VDD VSS trim_load
-xwb11 RBL VSS WE VDD VSS trim_load
-xwb12 RBL VSS WE VDD VSS trim_load
-xwb13 RBL VSS WE VDD VSS trim_load
-xwb14 RBL VSS WE VDD VSS trim_load
-xwb15 RBL VSS WE VDD VSS trim_load
-xwb16 RBL VSS WE VDD VSS trim_load
-xwb17 RBL VSS WE VDD VSS trim_load
-xwb18 RBL VSS WE VDD VSS trim_load
-xwb19 RBL VSS WE VDD VSS trim_load
-xwb20 RBL VSS WE VDD VSS trim_load
-xwb21 RBL VSS WE VDD VSS trim_load
-xwb22 RBL VSS WE VDD VSS trim_load
-xwb23 RBL VSS WE VDD VSS trim_load
-xwb24 RBL VSS WE VDD VSS trim_load
-xwb25 RBL VSS WE VDD VSS trim_load
-xwb26 RBL VSS WE VDD VSS trim_load
-xwb27 RBL VSS WE VDD VSS trim_load
-xwb28 RBL VSS WE VDD VSS trim_load
-xwb29 RBL VSS WE VDD VSS trim_load
-xwb30 RBL VSS WE VDD VSS trim_load
-xwb31 RBL VSS WE VDD VSS trim_load
+xwb RBL WE VDD VSS write_bank
 
 * precharge, and a nand2 with tied inputs as the trip inverter: its high threshold shortens the replica swing
 xpre RBL RBL RBLPREB VDD precharge

@@ -65,22 +65,22 @@ xwl15 WLN15 WL15 VDD VSS wl_driver
 * replica row, the same gates with the address held true
 xrowr VDD VDD RWLEN RWLN VDD VSS nand3
 xwlr RWLN RWL VDD VSS wl_driver
-* 15 more nand3 inputs, so RWLEN carries the load that WLEN does
-xrowd0 VDD VDD RWLEN RDUM0 VDD VSS nand3
-xrowd1 VDD VDD RWLEN RDUM1 VDD VSS nand3
-xrowd2 VDD VDD RWLEN RDUM2 VDD VSS nand3
-xrowd3 VDD VDD RWLEN RDUM3 VDD VSS nand3
-xrowd4 VDD VDD RWLEN RDUM4 VDD VSS nand3
-xrowd5 VDD VDD RWLEN RDUM5 VDD VSS nand3
-xrowd6 VDD VDD RWLEN RDUM6 VDD VSS nand3
-xrowd7 VDD VDD RWLEN RDUM7 VDD VSS nand3
-xrowd8 VDD VDD RWLEN RDUM8 VDD VSS nand3
-xrowd9 VDD VDD RWLEN RDUM9 VDD VSS nand3
-xrowd10 VDD VDD RWLEN RDUM10 VDD VSS nand3
-xrowd11 VDD VDD RWLEN RDUM11 VDD VSS nand3
-xrowd12 VDD VDD RWLEN RDUM12 VDD VSS nand3
-xrowd13 VDD VDD RWLEN RDUM13 VDD VSS nand3
-xrowd14 VDD VDD RWLEN RDUM14 VDD VSS nand3
+* 15 more nand3 inputs, so RWLEN carries the load that WLEN does, held off like unselected rows
+xrowd0 VSS VDD RWLEN RDUM0 VDD VSS nand3
+xrowd1 VSS VDD RWLEN RDUM1 VDD VSS nand3
+xrowd2 VSS VDD RWLEN RDUM2 VDD VSS nand3
+xrowd3 VSS VDD RWLEN RDUM3 VDD VSS nand3
+xrowd4 VSS VDD RWLEN RDUM4 VDD VSS nand3
+xrowd5 VSS VDD RWLEN RDUM5 VDD VSS nand3
+xrowd6 VSS VDD RWLEN RDUM6 VDD VSS nand3
+xrowd7 VSS VDD RWLEN RDUM7 VDD VSS nand3
+xrowd8 VSS VDD RWLEN RDUM8 VDD VSS nand3
+xrowd9 VSS VDD RWLEN RDUM9 VDD VSS nand3
+xrowd10 VSS VDD RWLEN RDUM10 VDD VSS nand3
+xrowd11 VSS VDD RWLEN RDUM11 VDD VSS nand3
+xrowd12 VSS VDD RWLEN RDUM12 VDD VSS nand3
+xrowd13 VSS VDD RWLEN RDUM13 VDD VSS nand3
+xrowd14 VSS VDD RWLEN RDUM14 VDD VSS nand3
 
 * wordline wire, about 70 um of poly strapped in metal1
 cwl0 WL0 VSS 8f
