@@ -32,6 +32,7 @@ xbt2 t2s 0 0 vio vio trim2 sky130_fd_sc_hd__buf_2
 xctl clk en wr trip ckb preb wen wlen rwlen rblpreb sae strobe vdd 0 control
 xdec vdd 0 vdd 0 vdd 0 vdd 0 wlen rwlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 row_decoder
 xrep rbl rwl trim0 trim1 trim2 wr rblpreb trip vdd 0 replica_column
+crbl rbl 0 10f
 xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 preb wen d sae strobe dout vdd 0 column
 * the other 15 columns as loads on the shared lines and on wordline 15
 xwl15load0 vdd vdd wl15 vdd 0 bitcell

@@ -34,6 +34,4 @@ xwb RBL WE VDD VSS write_bank
 xpre RBL RBL RBLPREB VDD precharge
 xtrip RBL RBL TRIP VDD VSS nand2
 
-* replica bitline wire, as a bitline
-crbl RBL VSS 10f
 .ends replica_column

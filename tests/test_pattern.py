@@ -2,13 +2,15 @@ import re
 import sys
 from pathlib import Path
 
+import pytest
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path[:0] = [str(ROOT), str(HERE / "cases")]
 
 import synthetic  # noqa: E402
 from wisrep_bench import pattern, pattern_post, stimulus  # noqa: E402
-from wisrep_bench.waves import read_wrdata  # noqa: E402
+from wisrep_bench.waves import BenchError, read_wrdata  # noqa: E402
 
 CYCLES = pattern.schedule()
 
@@ -40,25 +42,29 @@ def test_complement_reads_every_bit_both_ways():
 
 # sequence
 
-def test_about_eighty_cycles():
-    assert 78 <= len(CYCLES) <= 84
+def test_fewest_cycles():
+    # every word needs two writes and a read of each, so 64 busy cycles is the least
+    busy = [cycle for cycle in CYCLES if cycle.selected]
+    assert len(busy) == 4 * 16
+    assert len(CYCLES) == len(busy) + 2
 
 
-def test_every_write_is_followed_by_a_read_of_another_word():
-    for now, after in zip(CYCLES, CYCLES[1:]):
-        if now.kind == "write":
-            assert after.kind == "read" and after.address != now.address
+def test_each_word_gets_its_data_then_the_complement():
+    for word in range(16):
+        written = [cycle.data for cycle in CYCLES if cycle.kind == "write" and cycle.address == word]
+        assert written == [pattern.word_data(word), pattern.word_data(word) ^ 0xFFFF]
 
 
-def test_phases():
-    first = [cycle for cycle in CYCLES if cycle.phase == 1 and cycle.kind == "write"]
-    second = [cycle for cycle in CYCLES if cycle.phase == 2 and cycle.kind == "write"]
-    last = [cycle for cycle in CYCLES if cycle.phase == 3 and cycle.kind == "read"]
-    assert [(cycle.address, cycle.data) for cycle in first] == [(w, pattern.word_data(w)) for w in range(16)]
-    assert sorted((cycle.address, cycle.data) for cycle in second) == [(w, pattern.word_data(w) ^ 0xFFFF)
-                                                                       for w in range(16)]
-    assert sorted(cycle.address for cycle in last) == list(range(16))
-    assert all(cycle.checked for cycle in CYCLES if cycle.phase in (2, 3) and cycle.kind == "read")
+def test_each_word_is_read_in_both_data():
+    for word in range(16):
+        read = [cycle.data for cycle in CYCLES if cycle.kind == "read" and cycle.address == word]
+        assert sorted(read) == sorted([pattern.word_data(word), pattern.word_data(word) ^ 0xFFFF])
+
+
+def test_each_word_is_read_after_a_write_and_after_a_read():
+    for word in range(16):
+        before = {CYCLES[k - 1].kind for k, cycle in enumerate(CYCLES) if cycle.kind == "read" and cycle.address == word}
+        assert before == {"write", "read"}, word
 
 
 def test_reads_expect_what_was_written():
@@ -67,9 +73,7 @@ def test_reads_expect_what_was_written():
         if cycle.kind == "write":
             memory[cycle.address] = cycle.data
         elif cycle.kind == "read":
-            assert cycle.checked == (cycle.address in memory)
-            if cycle.checked:
-                assert cycle.data == memory[cycle.address]
+            assert cycle.checked and cycle.data == memory[cycle.address]
 
 
 def test_each_checked_read_but_the_first_moves_dout():
@@ -77,8 +81,65 @@ def test_each_checked_read_but_the_first_moves_dout():
     assert all(a != b for a, b in zip(words, words[1:]))
 
 
+def test_dout_is_held_through_writes():
+    after_read = [k for k, cycle in enumerate(CYCLES[1:], 1) if cycle.kind == "write" and CYCLES[k - 1].kind == "read"]
+    assert len(after_read) == 15
+
+
+def test_supply_phase_alternates_full_word_writes_and_reads():
+    phase = [k for k, cycle in enumerate(CYCLES) if cycle.phase == pattern.SUPPLY_PHASE]
+    assert phase == list(range(phase[0], phase[0] + 30))
+    kinds = [CYCLES[k].kind for k in phase]
+    assert kinds == ["write", "read"] * 15
+    memory = {}
+    for k, cycle in enumerate(CYCLES):
+        if cycle.kind == "write":
+            if k in phase:
+                assert cycle.data ^ memory[cycle.address] == 0xFFFF
+            memory[cycle.address] = cycle.data
+
+
 def test_starts_and_ends_deselected():
     assert CYCLES[0].kind == "idle" and CYCLES[-1].kind == "idle"
+
+
+# address faults
+
+def stray_reads(victim, source):
+    """Read overrides for a macro in which every write to source also lands on victim."""
+    memory, reads = {}, {}
+    for k, cycle in enumerate(CYCLES):
+        if cycle.kind == "write":
+            memory[cycle.address] = cycle.data
+            if cycle.address == source:
+                memory[victim] = cycle.data
+        elif cycle.checked and memory[cycle.address] != cycle.data:
+            reads[k] = {"flip": memory[cycle.address] ^ cycle.data}
+    return reads
+
+
+NEIGHBOURS = [(word, word + step) for word in range(16) for step in (-1, 1) if 0 <= word + step < 16]
+
+
+@pytest.mark.parametrize("victim, source", NEIGHBOURS)
+def test_write_that_also_lands_on_a_neighbouring_row_is_seen(tmp_path, victim, source):
+    path = synthetic.pattern_file(tmp_path / "pattern.dat", reads=stray_reads(victim, source))
+    assert pattern_post.measure(read_wrdata(path), CYCLES, 1.8).bit_errors > 0
+
+
+def test_stray_write_model_is_silent_without_a_fault():
+    assert stray_reads(3, 3) == {}
+
+
+@pytest.mark.parametrize("low, high", [(1, 2), (5, 6), (0, 15)])
+def test_swapped_pair_of_words_is_seen(tmp_path, low, high):
+    # both rows move together, so every read returns the right data and only the wordline shows it
+    grid, columns = synthetic.build(CYCLES)
+    first, second = f"v(xdut.wl{low})", f"v(xdut.wl{high})"
+    columns[first], columns[second] = columns[second], columns[first]
+    path = synthetic.write(tmp_path / "pattern.dat", grid, columns)
+    with pytest.raises(BenchError, match=rf"wordline ({low}|{high}) never rises"):
+        pattern_post.measure(read_wrdata(path), CYCLES, 1.8)
 
 
 # deck
@@ -123,7 +184,8 @@ def test_supplies_ramp_to_vdd():
 
 def test_run_settings():
     assert "set num_threads=1" in DECK
-    assert re.search(r"(?m)^\.tran 20p \S+ 0 50p$", DECK)
+    assert re.search(r"(?m)^\.tran 20p 1381n 0 50p$", DECK)
+    assert ".options trtol" not in DECK
     assert re.search(r"(?m)^wrdata pattern\.dat ", DECK)
     for vector in pattern.vectors():
         assert vector in DECK.split("wrdata")[1]
@@ -149,3 +211,23 @@ def test_ramp_holds_clock_low_and_chip_deselected():
     assert ramp["csb"] == 1
     assert stimulus.clock_points(len(CYCLES))[1] == (stimulus.FIRST_RISE, 0)
     assert stimulus.FIRST_RISE - stimulus.PERIOD / 2 > stimulus.RAMP
+
+
+def test_sense_nodes_are_saved():
+    saved = DECK.split("wrdata")[1]
+    for bit in (6, 9, 15):
+        assert f"v(xdut.xcol{bit}.sa)" in saved and f"v(xdut.xcol{bit}.sab)" in saved
+    assert "v(xdut.strobe)" in saved
+
+
+def instances(level):
+    lines = (ROOT / "spice" / level).read_text().splitlines()
+    return {words[0].lower(): words for words in map(str.split, lines) if words and not words[0].startswith("*")}
+
+
+def test_saved_sense_nodes_are_nets_of_the_netlist():
+    top, column = instances("wisrep.spice"), instances("column.spice")
+    for bit in (6, 9, 15):
+        assert top[f"xcol{bit}"][-1] == "column"
+    assert column["xsense"][4:6] == ["SA", "SAB"] and column["xsense"][-1] == "sense_amp"
+    assert "STROBE" in top["xctl"] and "STROBE" not in top[".subckt"]

@@ -8,6 +8,7 @@ sys.path[:0] = [str(HERE.parent), str(HERE / "cases")]
 
 import synthetic  # noqa: E402
 from wisrep_bench import pattern, pattern_post  # noqa: E402
+from wisrep_bench.stimulus import Cycle, cycle_start  # noqa: E402
 from wisrep_bench.waves import BenchError, read_wrdata  # noqa: E402
 
 CASES = HERE / "cases"
@@ -16,6 +17,9 @@ CYCLES = pattern.schedule()
 READS = [k for k, cycle in enumerate(CYCLES) if cycle.checked]
 # the first checked read returns 0x0000, which DOUT already shows, so it is not timed
 FIRST, LATER = READS[1], READS[20]
+# a read of a word whose bit 15 is 1, and one whose bit 15 is 0
+ONE = next(k for k in READS if CYCLES[k].data >> 15 & 1)
+ZERO = next(k for k in READS[1:] if not CYCLES[k].data >> 15 & 1)
 
 
 def measure(tmp_path, drop=(), **options):
@@ -79,24 +83,92 @@ def test_sense_held_high_into_a_read(tmp_path):
     assert found["dv_sense_mv"] == pytest.approx([160.0, 160.0], abs=0.01)
 
 
-def test_swapped_bitlines_give_the_same_magnitude(tmp_path):
-    reads = {FIRST: {"slope": 0.100 / 0.8e-9}}
-    straight = printed(measure(tmp_path, reads=reads))["dv_sense_mv"]
-    swapped = printed(measure(tmp_path, reads=reads, swap_bitlines=True))["dv_sense_mv"]
-    assert straight == pytest.approx([100.0, 160.0], abs=0.01)
-    assert swapped == pytest.approx(straight, abs=1e-6)
+def wrong_way(grid, columns, cycle):
+    # bitlines exchanged within one read only, where both sit at VDD at the cycle's edges
+    inside = (grid >= cycle_start(cycle)) & (grid < cycle_start(cycle + 1))
+    bl, blb = columns["v(xdut.bl15)"].copy(), columns["v(xdut.blb15)"].copy()
+    columns["v(xdut.bl15)"][inside], columns["v(xdut.blb15)"][inside] = blb[inside], bl[inside]
+
+
+def one_read(tmp_path, cycle, right_way):
+    grid, columns = synthetic.build(CYCLES, reads={cycle: {"slope": 0.100 / 0.8e-9}})
+    if not right_way:
+        wrong_way(grid, columns, cycle)
+    path = synthetic.write(tmp_path / "pattern.dat", grid, columns)
+    return pattern_post.measure(read_wrdata(path), CYCLES, VDD)
+
+
+@pytest.mark.parametrize("value", [0, 1])
+@pytest.mark.parametrize("right_way, sign", [(True, 1), (False, -1)])
+def test_differential_is_signed_by_the_data(tmp_path, value, right_way, sign):
+    cycle = ONE if value else ZERO
+    figures = one_read(tmp_path, cycle, right_way)
+    read = next(read for read in figures.reads if read.cycle == cycle)
+    assert read.differential == pytest.approx(sign * 0.100, abs=1e-5)
+    assert all(other.differential == pytest.approx(0.160, abs=1e-5) for other in figures.reads if other is not read)
+    found = printed(figures)
+    assert found["dv_sense_mv"] == pytest.approx(sorted([sign * 100.0, 160.0]), abs=0.01)
+
+
+def test_bitlines_swapped_everywhere_read_negative(tmp_path):
+    found = printed(measure(tmp_path, swap_bitlines=True))
+    assert found["dv_sense_mv"] == pytest.approx([-160.0, -160.0], abs=0.01)
+    assert found["dv_after_write_mv"] == pytest.approx([-160.0], abs=0.01)
+
+
+@pytest.mark.parametrize("group, name", [("write", "dv_after_write_mv"), ("read", "dv_after_read_mv")])
+@pytest.mark.parametrize("order", [0, 1])
+def test_smallest_differential_after_a_write_and_after_a_read(tmp_path, group, name, order):
+    chosen = [k for k in READS if CYCLES[k - 1].kind == group][1:3]
+    slopes = [0.090 / 0.8e-9, 0.130 / 0.8e-9][::1 if order else -1]
+    found = printed(measure(tmp_path, reads={k: {"slope": slope} for k, slope in zip(chosen, slopes)}))
+    other = "dv_after_read_mv" if group == "write" else "dv_after_write_mv"
+    assert found[name] == pytest.approx([90.0], abs=0.01)
+    assert found[other] == pytest.approx([160.0], abs=0.01)
+
+
+def test_reads_after_writes_and_after_reads_are_both_present():
+    before = {CYCLES[k - 1].kind for k in READS}
+    assert before == {"write", "read"}
+
+
+def short_run(tmp_path, cycles, **options):
+    grid, columns = synthetic.build(cycles, **options)
+    path = synthetic.write(tmp_path / "pattern.dat", grid, columns)
+    return pattern_post.measure(read_wrdata(path), cycles, VDD)
+
+
+def test_sequence_without_a_read_after_a_read_fails(tmp_path):
+    cycles = [Cycle("idle"), Cycle("write", 3, 0x1234, phase=3), Cycle("read", 3, 0x1234, checked=True, phase=3),
+              Cycle("idle")]
+    with pytest.raises(BenchError, match="no checked read follows a read"):
+        short_run(tmp_path, cycles)
+
+
+def test_sequence_without_a_read_after_a_write_fails(tmp_path):
+    cycles = [Cycle("idle"), Cycle("write", 3, 0x1234, phase=3), Cycle("idle"),
+              Cycle("read", 3, 0x1234, checked=True, phase=3), Cycle("read", 3, 0x1234, checked=True, phase=3)]
+    with pytest.raises(BenchError, match="no checked read follows a write"):
+        short_run(tmp_path, cycles)
+
+
+def test_sequence_without_the_supply_phase_fails(tmp_path):
+    cycles = [Cycle("idle"), Cycle("write", 3, 0x1234, phase=1), Cycle("read", 3, 0x1234, checked=True, phase=1),
+              Cycle("read", 3, 0x1234, checked=True, phase=1), Cycle("idle")]
+    with pytest.raises(BenchError, match="no cycle of phase 3"):
+        short_run(tmp_path, cycles)
 
 
 # supply current
 
-def test_supply_current_over_reads_and_writes_only(tmp_path):
-    currents = {"ramp": 1e-3, 1: 40e-6, 2: 60e-6, 3: 500e-6}
+def test_supply_current_over_the_alternating_phase_only(tmp_path):
+    currents = {"ramp": 1e-3, 1: 300e-6, 2: 500e-6, pattern.SUPPLY_PHASE: 50e-6, 4: 700e-6}
     found = printed(measure(tmp_path, currents=currents))
     assert found["idd_ua"] == pytest.approx([50.0], rel=1e-4)
 
 
 def test_supply_current_is_positive_into_the_macro(tmp_path):
-    found = printed(measure(tmp_path, currents={1: 80e-6, 2: 80e-6}))
+    found = printed(measure(tmp_path, currents={pattern.SUPPLY_PHASE: 80e-6}))
     assert found["idd_ua"] == pytest.approx([80.0], rel=1e-4)
 
 
@@ -108,13 +180,21 @@ def test_clean_run_has_no_bit_errors(tmp_path):
 
 def test_wrong_bit_counts_until_the_next_read(tmp_path):
     # the read is followed by a write, through which DOUT holds the wrong word
-    assert CYCLES[FIRST + 1].kind == "write"
-    assert measure(tmp_path, reads={FIRST: {"flip": 1 << 5}}).bit_errors == 2
+    assert CYCLES[LATER + 1].kind == "write" and CYCLES[LATER + 2].kind == "read"
+    assert measure(tmp_path, reads={LATER: {"flip": 1 << 5}}).bit_errors == 2
+
+
+def test_wrong_bit_in_a_read_followed_by_a_read(tmp_path):
+    assert CYCLES[FIRST + 1].kind == "read"
+    assert measure(tmp_path, reads={FIRST: {"flip": 1 << 5}}).bit_errors == 1
 
 
 def test_unchecked_read_is_not_counted(tmp_path):
-    unchecked = next(k for k, cycle in enumerate(CYCLES) if cycle.kind == "read" and not cycle.checked)
-    assert measure(tmp_path, reads={unchecked: {"flip": 1 << 5}}).bit_errors == 0
+    cycles = [Cycle("idle"), Cycle("read", 5, phase=3), Cycle("write", 5, 0x1234, phase=3),
+              Cycle("read", 5, 0x1234, checked=True, phase=3), Cycle("read", 5, 0x1234, checked=True, phase=3),
+              Cycle("idle")]
+    assert short_run(tmp_path, cycles, reads={1: {"flip": 1 << 5}}).bit_errors == 0
+    assert short_run(tmp_path, cycles, reads={3: {"flip": 1 << 5}}).bit_errors == 1
 
 
 def test_supply_level_comes_from_the_data(tmp_path):
@@ -174,6 +254,7 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert pattern_post.main([]) == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
     assert names.count("dv_sense_mv") == 2
+    assert names.count("dv_after_write_mv") == 1 and names.count("dv_after_read_mv") == 1
     assert {"bit_errors", "access_ns", "clk_to_wl_ns", "wl_to_sae_ns", "sae_to_dout_ns", "idd_ua"} <= set(names)
 
 

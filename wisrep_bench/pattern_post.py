@@ -5,17 +5,20 @@ from pathlib import Path
 
 import numpy as np
 
-from .pattern import DATA_FILE, schedule
+from .pattern import DATA_FILE, SUPPLY_PHASE, schedule
 from .stimulus import BITS, PERIOD, WORDS
-from .waves import BenchError, cycle_windows, first_between, last_between, read_wrdata, sense_edge, supply_level
+from .waves import BenchError, bitline_split, cycle_windows, first_between, last_between, read_wrdata, supply_level
 
 # a read must leave every DOUT bit within this share of VDD from a rail
 SETTLED = 0.1
+FAR_BIT = BITS - 1
 
 
 @dataclasses.dataclass
 class Read:
     cycle: int
+    word: int
+    after: str
     clock: float
     wordline: float
     sense: float
@@ -31,20 +34,25 @@ class Read:
 class Figures:
     bit_errors: int
     slowest: Read
-    differentials: list
+    reads: list
     idd_ua: float
     ramp_wordline_mv: float
 
     def lines(self):
         slowest = self.slowest
+        differentials = [read.differential * 1e3 for read in self.reads]
+        after_write = [read.differential * 1e3 for read in self.reads if read.after == "write"]
+        after_read = [read.differential * 1e3 for read in self.reads if read.after == "read"]
         rows = [
             ("bit_errors", self.bit_errors),
             ("access_ns", slowest.access * 1e9),
             ("clk_to_wl_ns", (slowest.wordline - slowest.clock) * 1e9),
             ("wl_to_sae_ns", (slowest.sense - slowest.wordline) * 1e9),
             ("sae_to_dout_ns", (slowest.output - slowest.sense) * 1e9),
-            ("dv_sense_mv", min(self.differentials) * 1e3),
-            ("dv_sense_mv", max(self.differentials) * 1e3),
+            ("dv_sense_mv", min(differentials)),
+            ("dv_sense_mv", max(differentials)),
+            ("dv_after_write_mv", min(after_write)),
+            ("dv_after_read_mv", min(after_read)),
             ("idd_ua", self.idd_ua),
             ("ramp_wordline_mv", self.ramp_wordline_mv),
         ]
@@ -55,7 +63,8 @@ def both_edges(waves, name, level):
     return np.sort(np.concatenate([waves.crossings(name, level, True), waves.crossings(name, level, False)]))
 
 
-def measure(waves, cycles, vdd):
+def measure_reads(waves, cycles, vdd):
+    """Bit errors and the checked reads, with the cycle windows they were taken in."""
     half = vdd / 2
     starts, ends = cycle_windows(waves, len(cycles), half, PERIOD)
     at_start = np.array([waves.at(f"v(dout{bit})", starts) for bit in range(BITS)])
@@ -92,18 +101,30 @@ def measure(waves, cycles, vdd):
         wordline = first_between(waves.crossings(f"v(xdut.wl{cycle.address})", half), starts[k], ends[k])
         if wordline is None:
             raise BenchError(f"{waves.path}: in the {where}, wordline {cycle.address} never rises")
-        _, differential = sense_edge(waves, starts[k], ends[k], half)
-        reads.append(Read(k, starts[k], wordline, sense, output, differential))
+        # BL15 stays high when the cell holds 1, so the sign follows the data read
+        direction = 1 if cycle.data >> FAR_BIT & 1 else -1
+        after = cycles[k - 1].kind if k else "idle"
+        reads.append(Read(k, cycle.address, after, starts[k], wordline, sense, output,
+                          direction * bitline_split(waves, sense)))
+    return bit_errors, reads, starts, ends
 
+
+def measure(waves, cycles, vdd):
+    bit_errors, reads, starts, ends = measure_reads(waves, cycles, vdd)
     if not reads:
         raise BenchError(f"{waves.path}: no checked read in the sequence")
+    for kind in ("write", "read"):
+        if not any(read.after == kind for read in reads):
+            raise BenchError(f"{waves.path}: no checked read follows a {kind}")
     timed = [read for read in reads if read.output is not None]
     if not timed:
         raise BenchError(f"{waves.path}: no checked read changed DOUT, so no access can be timed")
     slowest = max(timed, key=lambda read: read.access)
 
     # supply current over the alternating reads and writes only
-    busy = [k for k, cycle in enumerate(cycles) if cycle.phase in (1, 2)]
+    busy = [k for k, cycle in enumerate(cycles) if cycle.phase == SUPPLY_PHASE]
+    if not busy:
+        raise BenchError(f"{waves.path}: the sequence has no cycle of phase {SUPPLY_PHASE} for the supply current")
     start, end = starts[busy[0]], ends[busy[-1]]
     inside = (waves.time > start) & (waves.time < end)
     time = np.concatenate([[start], waves.time[inside], [end]])
@@ -112,7 +133,7 @@ def measure(waves, cycles, vdd):
 
     before = waves.time <= starts[0]
     ramp = max(float(np.max(waves[f"v(xdut.wl{word})"][before])) for word in range(WORDS))
-    return Figures(bit_errors, slowest, [read.differential for read in reads], idd * 1e6, ramp * 1e3)
+    return Figures(bit_errors, slowest, reads, idd * 1e6, ramp * 1e3)
 
 
 def main(argv=None):

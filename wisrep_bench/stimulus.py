@@ -23,8 +23,10 @@ RAMP = 20e-9
 FIRST_RISE = 60e-9
 TAIL = 1e-9
 # Longer steps move the differential at SAE, by 5 mV at 100 ps, and with 1 ns steps the far cell
-# misreads at code 0, so every step is held to 50 ps.
+# misreads at code 0, so every step is held to 50 ps. The default trtol stays, because trtol=1 with
+# 1 ns steps moved CLK to DOUT by up to 20 ps at ss against a run held to 20 ps.
 MAX_STEP = 50e-12
+TRTOL = None
 
 DRIVER = "sky130_fd_sc_hd__buf_2"
 LOAD = "sky130_fd_sc_hd__inv_1"
@@ -145,12 +147,13 @@ def fixture(cycles, trim):
     return lines
 
 
-def control(cycles, vectors, data_file):
+def control(cycles, vectors, data_file, max_step=MAX_STEP, trtol=TRTOL):
+    options = [".options klu"] if trtol is None else [".options klu", f".options trtol={trtol:g}"]
     return [
         wrapped(".save", vectors),
         "* KLU factors the macro's matrix three times faster than the default solver",
-        ".options klu",
-        f".tran 20p {seconds(stop_time(cycles))} 0 {seconds(MAX_STEP)}",
+        *options,
+        f".tran 20p {seconds(stop_time(cycles))} 0 {seconds(max_step)}",
         "",
         ".control",
         "set num_threads=1",

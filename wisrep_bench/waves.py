@@ -128,10 +128,14 @@ def supply_level(waves, environment):
     raise BenchError(f"{waves.path}: no v(vddio) column and no SIGNOFF_VDD, so the supply is unknown")
 
 
+def bitline_split(waves, when):
+    """BL15 less BLB15 in volts, positive when the cell reads as 1."""
+    return float(waves.at("v(xdut.bl15)", when) - waves.at("v(xdut.blb15)", when))
+
+
 def sense_edge(waves, start, end, threshold):
-    """The first rising edge of SAE in the window, and the bitline differential there in volts."""
+    """The first rising edge of SAE in the window, and the size of the bitline differential there in volts."""
     when = first_between(waves.crossings("v(xdut.sae)", threshold), start, end)
     if when is None:
         return None, None
-    differential = waves.at("v(xdut.bl15)", when) - waves.at("v(xdut.blb15)", when)
-    return when, abs(float(differential))
+    return when, abs(bitline_split(waves, when))
