@@ -3,10 +3,13 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
-# a macro-level ngspice run holds about 3 GB, so six at once fit in 24 GB
-SIGNOFF_JOBS ?= 6
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CORE := build/layout/sense_amp.gds build/layout/replica_column.gds
+# one job per core, but no more than the available memory holds at 3.8 GB per macro-level ngspice run
+SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / (3.8 * 1024 * 1024)); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
+STEP_CORNER ?= tt
 
-.PHONY: all deps netlist sim-pattern test signoff check-predecoder-swap
+.PHONY: all deps netlist sim-pattern test signoff check-predecoder-swap step-check
 
 all: netlist
 
@@ -29,9 +32,39 @@ sim-pattern: deps netlist
 test: deps netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps netlist
+signoff: deps netlist $(LAYOUT_CORE)
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 # a copy of the macro with two predecoder outputs exchanged must fail the pattern
 check-predecoder-swap: netlist
 	tools/predecoder_swap.sh
+
+# the pattern's first 40 cycles at trtol=1 and 1 ns steps against a 20 ps reference, one run after the other
+step-check: deps
+	$(PYTHON) -m wisrep_bench.step_control --corner $(STEP_CORNER)
+
+# trim bench on copies with the latch threshold of bit 15 shifted (TRIM_CASES=ss:mid runs one case)
+.PHONY: trim-threshold
+trim-threshold: netlist
+	tools/trim_threshold.sh $(TRIM_CASES)
+
+# core layout: magic returns 0 after a script error, so it reads no console and both outputs are checked
+
+.PHONY: layout-core
+
+$(LAYOUT_CORE) &: layout/core.tcl
+	@mkdir -p build/layout
+	rm -f $(LAYOUT_CORE)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	@for gds in $(LAYOUT_CORE); do test -s $$gds || { echo "magic wrote no $$gds"; exit 1; }; done
+
+layout-core: netlist $(LAYOUT_CORE)
+	signoff extract signoff/sense_amp.toml
+	signoff extract signoff/replica_column.toml
+	signoff sim signoff/sense_amp.toml resolve --corner tt
+	signoff sim signoff/replica_column.toml discharge --corner tt
+
+# supply charge by block over alternating writes and reads, one whole-macro run at tt
+.PHONY: supply-breakdown
+supply-breakdown: deps netlist
+	nice -n 10 $(PYTHON) -m wisrep_bench.supply --corner tt

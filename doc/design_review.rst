@@ -2,7 +2,8 @@ Design review
 =============
 
 Findings R1 to R11 come from a review of the plan made before design from the specification and the plan
-alone. Cases S1 to S5 were later found by reading the same two documents. Each finding that held was worked into
+alone. Cases S1 to S5 were later found by reading the same two documents. Findings D1 to D7 come from a review of
+the first transistor-level cut, read as netlists, benches and waveforms. Each finding that held was worked into
 the first transistor-level cut. The last column names the bench or run in this project that covers it. A
 finding whose part is not built yet is listed in ``signoff/pending`` and says so here.
 
@@ -109,3 +110,62 @@ finding whose part is not built yet is listed in ``signoff/pending`` and says so
        own supply and temperature.
      - ``trim`` bench, row ``dv_trimmed``. Carried to the corner, the kept code misreads at ss cold and gives
        184 mV at ff, so the row is unmet and listed (``doc/failures/trim_guard_at_ff.rst``).
+   * - D1
+     - At ss the latch nodes received almost none of the bitline differential, and the latch stayed
+       metastable for about 2 ns, so even words read as their complement.
+     - Serious
+     - The sense amplifier delays SAE by two inverters to its isolation gates and by two more to its tail, and
+       the isolation devices are 2.0/0.15. The pattern bench prints the differential signed and saves SA, SAB
+       and STROBE of bits 6, 9 and 15 (``doc/failures/slow_corner_sweep_reads.rst``).
+     - ``pattern`` at every corner, with no bit error on the schematic; ``replica`` prints ``latch_code*_mv``
+       at the rise of SAEI; ``tests/test_pattern_post.py`` and ``tests/test_decks.py`` check the sign for both
+       data.
+   * - D2
+     - The sense window was the difference of two gate chains and did not track the cell, so the differential
+       at the default code spread from 73 to 249 mV.
+     - Serious
+     - Both fixes were simulated. Firing WL and RWL together gave 940 to 970 mV at tt
+       (``doc/failures/sense_window_without_lead.rst``), so the lead stays, and its copy of the trip-to-SAE chain
+       now has the same gates and sizes and drives the input gates of 16 sense amplifiers. The window terms at
+       each corner are in ``doc/sense_timing.rst``.
+     - Rows ``dv_default`` (88 to 131 mV over the five corners in the pattern bench on the schematic) and
+       ``dv_trimmed``; the replica bench still disagrees with the pattern at ss and fs, listed as
+       ``replica_pattern_agreement``.
+   * - D3
+     - A third of the slow-corner access was delay that served no timing (the copy chain, the latch's
+       metastable wait and four long-channel stages before STROBE).
+     - Serious
+     - STROBE follows SAE by two short stages, and a latch that receives its differential resolves at once.
+       The copy chain stays, because the window needs it (D2).
+     - Row ``read_access``: 3.76 ns at ss on the schematic (CLK to WL 2.68, WL to SAE 0.26, SAE to DOUT
+       0.83 ns).
+   * - D4
+     - Reads after writes and reads after reads started from different RBL charge, and the timing benches ran
+       only the first.
+     - Serious
+     - The 32 switched bank units became one ``write_bank`` leaf of the same capacitance, so far fewer switch
+       edges reach RBL. The replica bench registers its enables as the macro does and reads after a write and
+       after a read at every code.
+     - ``replica`` prints ``dv_after_write`` and ``dv_after_read``; ``pattern`` prints
+       ``dv_after_write_mv`` and ``dv_after_read_mv`` (within 8 mV of each other at every corner).
+   * - D5
+     - The supply current left out most of the switched capacitance.
+     - Serious
+     - The dummy row gates on RWLEN are held off like unselected rows, the bank is one unit, and the copy
+       chain's linear 100 fF dummy became gate loads of about 40 fF. The measured current is still 214 uA at tt.
+     - Row ``supply_current``, unmet and listed; ``make supply-breakdown`` gives the charge of each block's
+       supply (``doc/supply_current.rst``).
+   * - D6
+     - A wordline opened during the supply ramp at sf.
+     - Moderate
+     - CKD is a NOR of CKN and the delayed clock, so it is low while CLK is low, and it is a fourth input of the
+       wordline enable gate (``doc/failures/power_up_wordline.rst``).
+     - Project row ``ramp_wordline``, at most 100 mV: 73 to 93 mV at ss, ff, sf and fs on the schematic.
+   * - D7
+     - CI did not fit a 2-core machine.
+     - Serious
+     - The pattern runs 66 cycles in place of 82, the job count follows the cores and the memory, and the
+       step control was compared at ss (``doc/step_control.rst``). The comparison did not support a longer
+       step, so the 50 ps limit stays.
+     - The CPU time of one whole CI run, recorded in the README; above the 7,000 s aimed at, listed as
+       ``ci_budget``.

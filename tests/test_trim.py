@@ -10,11 +10,12 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path[:0] = [str(ROOT), str(HERE / "cases")]
 
-import synthetic  # noqa: E402
-from wisrep_bench import trim  # noqa: E402
+import trim_waves  # noqa: E402
+from wisrep_bench import stimulus, trim  # noqa: E402
 from wisrep_bench.waves import BenchError, read_wrdata  # noqa: E402
 
 CASES = HERE / "cases"
+CHECKED = [k for k, cycle in enumerate(trim.schedule()) if cycle.checked]
 
 
 def results(first_pass):
@@ -50,6 +51,7 @@ def test_later_failure_does_not_move_the_kept_code():
     passes = [False, False, True, False, True, True, True, True]
     found = [trim.CodeResult(code, passed, passed, 0.0, 0.0) for code, passed in zip(trim.CODES, passes)]
     assert trim.kept_code(found) == 3
+    assert trim.first_pass(found) == 2
 
 
 def test_gap_in_results_fails():
@@ -59,16 +61,16 @@ def test_gap_in_results_fails():
 
 # one run
 
-def evaluate(tmp_path, **options):
-    path = synthetic.trim_file(tmp_path / "trim.dat", **options)
-    return trim.evaluate(read_wrdata(path), 3, options.get("vdd", 1.62))
+def evaluate(tmp_path, code=3, **options):
+    path = trim_waves.trim_file(tmp_path / "trim.dat", code=code, **options)
+    return trim.evaluate(read_wrdata(path), code, options.get("vdd", 1.62))
 
 
 def test_passing_run_and_its_differentials(tmp_path):
+    # the read after a read keeps the synthetic default of 0.2 mV/ps over 0.8 ns
     result = evaluate(tmp_path, dv_zero_mv=100.0, dv_one_mv=140.0)
     assert result.passed
-    assert result.dv_zero_mv == pytest.approx(100.0, abs=0.01)
-    assert result.dv_one_mv == pytest.approx(140.0, abs=0.01)
+    assert result.differentials == pytest.approx([100.0, 160.0, 140.0], abs=0.01)
 
 
 def test_differentials_keep_their_reads(tmp_path):
@@ -91,21 +93,36 @@ def test_read_as_one_fails(tmp_path):
     assert result.read_zero and not result.read_one and not result.passed
 
 
+def test_misread_after_a_read_fails(tmp_path):
+    repeat = CHECKED[0] + 1
+    result = evaluate(tmp_path, reads={repeat: {"flip": trim.ONE}})
+    assert not result.read_zero and result.read_one
+
+
 def test_unsettled_output_fails_the_read(tmp_path):
-    zero = [k for k, cycle in enumerate(trim.schedule()) if cycle.checked][0]
-    result = evaluate(tmp_path, reads={zero: {"unsettled": trim.BIT}})
+    result = evaluate(tmp_path, reads={CHECKED[0]: {"unsettled": trim.BIT}})
     assert not result.read_zero
 
 
 def test_read_without_sense_edge_is_an_error(tmp_path):
-    one = [k for k, cycle in enumerate(trim.schedule()) if cycle.checked][1]
     with pytest.raises(BenchError, match="no rising SAE edge"):
-        evaluate(tmp_path, reads={one: {"no_sense": True}})
+        evaluate(tmp_path, reads={CHECKED[1]: {"no_sense": True}})
 
 
 def test_missing_column_is_an_error(tmp_path):
     with pytest.raises(BenchError, match=r"no column v\(xdut.sae\)"):
         evaluate(tmp_path, drop=["v(xdut.sae)"])
+
+
+@pytest.mark.parametrize("code, held", [(5, 4), (4, 5), (1, 0)])
+def test_wrong_code_at_the_pins_is_an_error(tmp_path, code, held):
+    with pytest.raises(BenchError, match=f"hold code {held}, not {code}"):
+        evaluate(tmp_path, code=code, pins=held)
+
+
+def test_missing_trim_pin_is_an_error(tmp_path):
+    with pytest.raises(BenchError, match=r"no column v\(trim2\)"):
+        evaluate(tmp_path, drop=["v(trim2)"])
 
 
 # ngspice log
@@ -125,27 +142,111 @@ def test_bad_log_fails(name, message):
         trim.check_log((CASES / name).read_text(), 25, name)
 
 
-# decks
+def test_session_log_checks_each_analysis():
+    text = (CASES / "trim_output_session.txt").read_text()
+    trim.check_log(text, [25, -40], "session")
+    with pytest.raises(BenchError, match="analysis 1 ran at 25 C, not -40 C"):
+        trim.check_log(text, [-40, 25], "session")
+    with pytest.raises(BenchError, match="analysis 2 ran at -40 C, not 25 C"):
+        trim.check_log(text, 25, "session")
+    with pytest.raises(BenchError, match="2 analyses, and the session ran 3"):
+        trim.check_log(text, [25, 25, -40], "session")
 
-def test_search_deck_overrides_the_corner_after_the_header():
-    lines = trim.deck(2, "/run/header.spice", "/run/cells.spice", "trim_code2.dat", True).splitlines()
+
+# deck
+
+def session(vdd=1.8, temp=-40):
+    return trim.deck("/run/header.spice", "/run/cells.spice", vdd, temp)
+
+
+def block(text, title):
+    lines = text.splitlines()
+    start = lines.index(title)
+    return lines[start:(lines + [""]).index("", start)]
+
+
+def alters(lines):
+    found = {}
+    for line in lines:
+        if line.strip().startswith("alter "):
+            name = re.search(r"@(\w+)\[pwl\]", line).group(1)
+            found[name] = line[line.index("[ ") + 2:line.rindex(" ]")].split()
+        if line.strip().startswith("run"):
+            break
+    return found
+
+
+def code_of(found):
+    return sum(("20n" in found[f"vtrim{bit}"]) << bit for bit in range(3))
+
+
+def test_deck_overrides_the_corner_after_the_header():
+    lines = session().splitlines()
     header = lines.index('.include "/run/header.spice"')
     netlist = lines.index('.include "/run/cells.spice"')
     assert header < lines.index(".temp 25") < netlist
     assert header < lines.index(".param vdd=1.62") < netlist
 
 
-def test_kept_deck_keeps_the_corner():
-    text = trim.deck(4, "/run/header.spice", "/run/cells.spice", "trim_kept.dat", False)
-    assert ".temp" not in text and ".param vdd" not in text
+@pytest.mark.parametrize("code", trim.CODES)
+def test_each_search_step_sets_its_code_at_the_tester_supply(code):
+    lines = block(session(), f"* code {code}")
+    found = alters(lines)
+    assert code_of(found) == code
+    assert all(values[-1] in ("0", "1.62") for values in found.values())
+    assert f"wrdata trim_code{code}.dat" in "\n".join(lines)
 
 
-def test_deck_sets_the_code_on_the_pins():
-    text = trim.deck(5, "/h", "/n", "d.dat", True)
-    for pin, high in (("trim0", True), ("trim1", False), ("trim2", True)):
-        source = next(line for line in text.splitlines() if line.startswith(f"v{pin} "))
-        assert ("{vdd}" in source) == high
+@pytest.mark.parametrize("code", range(7))
+def test_a_pass_sets_the_guard_step_at_the_corner_supply(code):
+    lines = block(session(vdd=1.98), f"* code {code}")
+    branch = lines[lines.index(f"    let first = {code}"):]
+    found = alters(branch)
+    assert code_of(found) == code + 1
+    assert all(values[-1] in ("0", "1.98") for values in found.values())
 
+
+def test_a_pass_at_code_seven_sets_no_code():
+    lines = block(session(), "* code 7")
+    assert not alters(lines[lines.index("    let first = 7"):])
+
+
+def test_search_checks_every_read_at_its_cycle_end():
+    lines = block(session(), "* code 2")
+    condition = next(line for line in lines if line.startswith("  if "))
+    for k in (1, 3, 4, 6):
+        when = next(line for line in lines if f"meas tran code2_read{k} " in line).split("at=")[1]
+        assert float(when) == pytest.approx(stimulus.cycle_start(k + 1))
+    assert "code2_read1 gt 1.458" in condition and "code2_read6 gt 1.458" in condition
+    assert "code2_read3 lt 0.162" in condition and "code2_read4 lt 0.162" in condition
+
+
+def test_kept_run_moves_every_source_to_the_corner():
+    text = session(vdd=1.98, temp=-40)
+    lines = block(text, "* kept code at the corner")
+    assert lines[1] == "if first ge 0 and first le 6"
+    found = alters(lines)
+    cards = [line for line in stimulus.fixture(trim.schedule(), 0) if line.startswith("v") and "pwl(" in line]
+    for card in cards:
+        name = card.split()[0]
+        if name.startswith("vtrim"):
+            assert name not in found
+            continue
+        expected = card[card.index("pwl(") + 4:card.rindex(")")].replace("+", " ").replace("{vdd}", "1.98").split()
+        assert found[name] == expected
+    order = [line.strip() for line in lines]
+    assert order.index("option temp=-40") < order.index("run") < order.index("wrdata trim_kept.dat " + " ".join(
+        trim.VECTORS))
+
+
+def test_session_runs_without_reset():
+    # a reset expands the macro again, which is the cost that one session avoids
+    text = session()
+    assert not re.search(r"^\s*(reset|alterparam)\b", text, re.M)
+    assert text.count("\n  run\n") == 9
+
+
+# schedule
 
 def test_sequence_reads_the_far_cell_both_ways():
     cycles = trim.schedule()
@@ -154,6 +255,19 @@ def test_sequence_reads_the_far_cell_both_ways():
     assert checked == [0, 1]
     first_read = next(cycle for cycle in cycles if cycle.kind == "read")
     assert first_read.data >> 15 & 1
+
+
+def test_each_checked_read_moves_the_output():
+    cycles = trim.schedule()
+    for k in CHECKED:
+        before = [cycle for cycle in cycles[:k] if cycle.kind == "read"][-1]
+        assert before.data >> 15 & 1 != cycles[k].data >> 15 & 1
+
+
+def test_sequence_holds_a_read_right_after_a_read():
+    kinds = [cycle.kind for cycle in trim.schedule()]
+    assert any(first == second == "read" for first, second in zip(kinds, kinds[1:]))
+    assert len(kinds) == 7
 
 
 # command, with a stand-in for ngspice
@@ -184,16 +298,24 @@ def test_command_keeps_code_and_measures_it(tmp_path):
     done = command(tmp_path, first_pass=3)
     assert done.returncode == 0, done.stderr
     assert figure(done.stdout, "kept_code") == [4]
-    assert figure(done.stdout, "dv_trimmed_mv") == pytest.approx([120.0, 130.0], abs=0.01)
-    kept = (tmp_path / "run" / "trim_kept.sp").read_text()
-    assert kept.startswith("wisrep trim, code 4,")
+    # the stand-in gives 40 + 20 * code mV as 0, 50 + 20 * code mV as 1, and 160 mV after a read
+    assert figure(done.stdout, "dv_trimmed_mv") == pytest.approx([120.0, 160.0, 130.0], abs=0.01)
+    assert (tmp_path / "run" / "trim.sp").read_text().startswith("wisrep trim, codes from 0 at 1.62 V")
 
 
 def test_command_stops_at_the_first_pass(tmp_path):
     done = command(tmp_path, first_pass=3)
-    assert figure(done.stdout, "pass_code3") == [1]
-    assert not figure(done.stdout, "pass_code4")
-    assert not (tmp_path / "run" / "trim_code4.sp").exists()
+    assert [figure(done.stdout, f"pass_code{code}") for code in range(5)] == [[0], [0], [0], [1], []]
+    assert not (tmp_path / "run" / "trim_code4.dat").exists()
+    log = (tmp_path / "run" / "trim.log").read_text()
+    assert re.findall(r"TEMP = (\S+)", log) == ["25.000000"] * 4 + ["-40.000000"]
+
+
+@pytest.mark.parametrize("first_pass, kept", [(0, 1), (6, 7)])
+def test_command_adds_the_guard_step(tmp_path, first_pass, kept):
+    done = command(tmp_path, first_pass=first_pass)
+    assert done.returncode == 0, done.stderr
+    assert figure(done.stdout, "kept_code") == [kept]
 
 
 def test_command_rejects_without_a_figure(tmp_path):
@@ -201,18 +323,25 @@ def test_command_rejects_without_a_figure(tmp_path):
     assert done.returncode != 0
     assert not figure(done.stdout, "dv_trimmed_mv")
     assert "rejected" in done.stderr and "code 7" in done.stderr
+    assert not (tmp_path / "run" / "trim_kept.dat").exists()
 
 
 def test_command_rejects_when_nothing_passes(tmp_path):
     done = command(tmp_path, first_pass=8)
     assert done.returncode != 0 and not figure(done.stdout, "dv_trimmed_mv")
     assert "rejected" in done.stderr
+    assert figure(done.stdout, "pass_code7") == [0]
 
 
 @pytest.mark.parametrize("fault, message", [
     ("exit", "ngspice exited with 1"),
     ("error_log", "Timestep too small"),
     ("no_sense", r"no column v\(xdut.sae\)"),
+    ("wrong_temp", "analysis 5 ran at 25 C, not -40 C"),
+    ("truncated", "does not reach the end of the search"),
+    ("garbled", "garbled"),
+    ("stuck_code", "hold code 0, not 1"),
+    ("early_stop", "ended the search at code 1, but the waveforms show no pass up to code 1"),
 ])
 def test_command_fails_on_a_broken_run(tmp_path, fault, message):
     done = command(tmp_path, fault=fault)
@@ -226,3 +355,29 @@ def test_command_needs_the_signoff_environment(tmp_path):
     done = subprocess.run([sys.executable, "-m", "wisrep_bench.trim"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
     assert done.returncode != 0 and "SIGNOFF_DIR" in done.stderr
+
+
+# planted threshold shift
+
+PATCH = ROOT / "tests" / "faults" / "trim_threshold_latch.patch"
+
+
+def test_threshold_patch_says_it_is_a_test_bug():
+    assert PATCH.read_text().startswith("Deliberate test bug:")
+
+
+def test_threshold_patch_applies_to_bit_15_alone(tmp_path):
+    for name in ("column.spice", "wisrep.spice"):
+        (tmp_path / "spice").mkdir(exist_ok=True)
+        (tmp_path / "spice" / name).write_text((ROOT / "spice" / name).read_text())
+    done = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    top = (tmp_path / "spice" / "wisrep.spice").read_text()
+    shifted = [line.split()[0] for line in top.splitlines() if line.endswith(" column_shifted")]
+    assert shifted == ["xcol15"]
+    column = (tmp_path / "spice" / "column.spice").read_text()
+    assert re.search(r"^\.param latch_shift=\S+$", column, re.M)
+    assert re.search(r"^xsense BL BLB SAE SA SAB VDD VSS sense_amp_shifted$", column, re.M)
+    assert re.search(r"^XMNL SA SAB_SHIFTED TAIL VSS sky130_fd_pr__nfet_01v8 ", column, re.M)
+    assert re.search(r"^vshift SAB SAB_SHIFTED \{latch_shift\}$", column, re.M)

@@ -3,9 +3,10 @@ import os
 import re
 import subprocess
 import sys
+from numbers import Number
 from pathlib import Path
 
-from .stimulus import BITS, PERIOD, ROOT, MACRO_LEVELS, Cycle, control, fixture
+from .stimulus import BITS, PERIOD, ROOT, MACRO_LEVELS, TRIMS, Cycle, control, cycle_start, fixture, wrapped
 from .waves import BenchError, cycle_windows, read_wrdata, sense_edge, supply_level
 
 # The search runs at the tester's condition, the lowest supply at room temperature, on the
@@ -22,12 +23,16 @@ SETTLED = 0.1
 
 ONE = 1 << BIT
 ZERO = ((1 << BITS) - 1) ^ ONE
+PINS = [f"v({pin})" for pin in TRIMS]
 VECTORS = ["v(clk)", "v(vddio)", f"v(dout{BIT})", f"v(xdut.wl{WORD})", "v(xdut.sae)",
-           f"v(xdut.bl{BIT})", f"v(xdut.blb{BIT})"]
+           f"v(xdut.bl{BIT})", f"v(xdut.blb{BIT})", *PINS]
 ENVIRONMENT = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_PROCESS"]
 LOG_ERRORS = re.compile(r"^\s*(?:error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such command|"
                         r"unable to open input file|^\s*undefined parameter|too (?:few|many) parameters for subcircuit|"
                         r"unknown subckt", re.I | re.M)
+ENDED = re.compile(r"^trim search ended, first pass at code (-?\d+)\s*$", re.M)
+SESSION = "trim"
+KEPT = "trim_kept"
 
 
 class Rejected(Exception):
@@ -41,10 +46,15 @@ class CodeResult:
     read_one: bool
     dv_zero_mv: float
     dv_one_mv: float
+    dv_repeat_mv: float = None
 
     @property
     def passed(self):
         return self.read_zero and self.read_one
+
+    @property
+    def differentials(self):
+        return [value for value in (self.dv_zero_mv, self.dv_repeat_mv, self.dv_one_mv) if value is not None]
 
 
 def kept_code(results):
@@ -60,83 +70,211 @@ def kept_code(results):
     raise Rejected("no code reads the far cell of bit 15 as both 0 and 1")
 
 
+def first_pass(results):
+    return next((result.code for result in results if result.passed), None)
+
+
 def schedule():
-    # the first read sets DOUT15 high, so that the read as 0 must move it
+    # The first read leaves DOUT15 high, so the checked read as 0 must move it and the read as 1 must
+    # move it back. The second read as 0 starts from the RBL and bitline charge that a read leaves.
     return [
-        Cycle("idle"),
         Cycle("write", WORD, ONE),
         Cycle("read", WORD, ONE),
         Cycle("write", WORD, ZERO),
         Cycle("read", WORD, ZERO, checked=True),
+        Cycle("read", WORD, ZERO),
         Cycle("write", WORD, ONE),
         Cycle("read", WORD, ONE, checked=True),
     ]
 
 
-def deck(code, header, netlist, data_file, tester):
-    vdd, temp = (TESTER_VDD, TESTER_TEMP) if tester else (None, None)
-    where = f"{vdd} V, {temp} C" if tester else "corner supply and temperature"
-    lines = [f"wisrep trim, code {code}, {where}", f'.include "{header}"']
-    if tester:
-        # ngspice keeps the last .temp and .param vdd, so these lines replace the corner's
-        lines += ["", "* tester condition", f".temp {temp}", f".param vdd={vdd}"]
-    lines += [
+def reads():
+    return [k for k, cycle in enumerate(schedule()) if cycle.kind == "read"]
+
+
+def alter(card, vdd):
+    """An alter command that gives a pwl source of the fixture its levels at vdd."""
+    name, _, rest = card.partition(" ")
+    body = rest[rest.index("pwl(") + 4:rest.rindex(")")]
+    values = [word.replace("{vdd}", f"{vdd:g}") for word in body.split() if word != "+"]
+    return wrapped(f"alter @{name}[pwl] = [", values + ["]"], width=len(values) + 1)
+
+
+def sources(code, vdd, trims):
+    """Alter commands for the trim sources alone, or for every other pwl source, at code and vdd."""
+    names = {f"v{pin}" for pin in TRIMS}
+    cards = [line for line in fixture(schedule(), code) if line.startswith("v") and "pwl(" in line]
+    return [alter(card, vdd) for card in cards if (card.split()[0] in names) == trims]
+
+
+def indented(lines):
+    return ["  " + line for line in lines]
+
+
+def search_block(code, vdd):
+    checks = []
+    for k in reads():
+        high = schedule()[k].data >> BIT & 1
+        level = (1 - SETTLED) * TESTER_VDD if high else SETTLED * TESTER_VDD
+        checks.append((f"code{code}_read{k}", cycle_start(k + 1), "gt" if high else "lt", level))
+    body = [*sources(code, TESTER_VDD, True), "run", wrapped(f"wrdata trim_code{code}.dat", VECTORS, len(VECTORS))]
+    body += [f"meas tran {name} find v(dout{BIT}) at={when:.4g}" for name, when, _, _ in checks]
+    body.append("if " + " and ".join(f"{name} {sign} {level:.4g}" for name, _, sign, level in checks))
+    passed = [f"let first = {code}"]
+    if code <= LAST_FIRST_PASS:
+        passed += sources(code + GUARD, vdd, True)
+    body += [*indented(passed), "end"]
+    return [f"* code {code}", "if first lt 0", *indented(body), "end", ""]
+
+
+def deck(header, netlist, vdd, temp):
+    cycles = schedule()
+    setup = control(cycles, VECTORS, f"{SESSION}.dat")
+    lines = [
+        f"wisrep trim, codes from 0 at {TESTER_VDD:g} V and {TESTER_TEMP:g} C, the kept code at {vdd:g} V and {temp:g} C",
+        f'.include "{header}"',
+        "",
+        "* tester condition",
+        "* ngspice keeps the last .temp and .param vdd, so these lines replace the corner's",
+        f".temp {TESTER_TEMP}",
+        f".param vdd={TESTER_VDD}",
         "",
         f'.include "{netlist}"',
         *(f'.include "{ROOT / level}"' for level in MACRO_LEVELS),
         "",
-        *fixture(schedule(), code),
+        *fixture(cycles, 0),
         "",
-        *control(schedule(), VECTORS, data_file),
+        *setup[:setup.index(".control")],
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=7",
+        "",
+        "* codes stay in this session and change by alter, because a reset expands the macro again",
+        "let first = -1",
+        "",
+    ]
+    for code in CODES:
+        lines += search_block(code, vdd)
+    lines += [
+        "* kept code at the corner",
+        f"if first ge 0 and first le {LAST_FIRST_PASS}",
+        *indented([*sources(0, vdd, False), f"option temp={temp:g}", "run",
+                   wrapped(f"wrdata {KEPT}.dat", VECTORS, len(VECTORS))]),
+        "end",
+        'echo "trim search ended, first pass at code $&first"',
+        "rusage all",
+        ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def check_log(text, temp, where):
+def check_log(text, temps, where):
+    """Errors, and the temperature of every analysis: one value for all, or one per analysis in order."""
     errors = [line.strip() for line in text.splitlines() if LOG_ERRORS.search(line)]
     if errors:
         raise BenchError(f"{where}: ngspice reports: {errors[0]}")
-    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
-    if not temperatures:
+    found = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)]
+    if not found:
         raise BenchError(f"{where}: the log shows no analysis")
-    wrong = [value for value in temperatures if abs(value - temp) > 0.01]
-    if wrong:
-        raise BenchError(f"{where}: the analysis ran at {wrong[0]:g} C, not {temp:g} C")
+    wanted = [temps] * len(found) if isinstance(temps, Number) else list(temps)
+    if len(found) != len(wanted):
+        raise BenchError(f"{where}: the log shows {len(found)} analyses, and the session ran {len(wanted)}")
+    for number, (value, temp) in enumerate(zip(found, wanted), 1):
+        if abs(value - temp) > 0.01:
+            raise BenchError(f"{where}: analysis {number} ran at {value:g} C, not {temp:g} C")
+
+
+def code_at_pins(waves, vdd):
+    code = 0
+    for bit, name in enumerate(PINS):
+        level = float(waves[name][-1])
+        if SETTLED * vdd < level < (1 - SETTLED) * vdd:
+            raise BenchError(f"{waves.path}: {name} ends at {level:.3f} V, between the logic levels")
+        code |= (level > vdd / 2) << bit
+    return code
 
 
 def evaluate(waves, code, vdd):
     cycles = schedule()
+    held = code_at_pins(waves, vdd)
+    if held != code:
+        raise BenchError(f"{waves.path}: the trim pins hold code {held}, not {code}")
     starts, ends = cycle_windows(waves, len(cycles), vdd / 2, PERIOD)
     output = waves.at(f"v(dout{BIT})", ends)
-    reads = [k for k, cycle in enumerate(cycles) if cycle.kind == "read"]
 
     differentials, right = [], []
-    for k in reads:
+    for k in reads():
         _, differential = sense_edge(waves, starts[k], ends[k], vdd / 2)
         if differential is None:
             raise BenchError(f"{waves.path}: the read in cycle {k} has no rising SAE edge")
         differentials.append(differential * 1e3)
         high = cycles[k].data >> BIT & 1
         right.append(output[k] > (1 - SETTLED) * vdd if high else output[k] < SETTLED * vdd)
-    primed, zero, one = right
-    return CodeResult(code, bool(primed and zero), bool(one), differentials[1], differentials[2])
+    primed, zero, repeat, one = right
+    _, dv_zero, dv_repeat, dv_one = differentials
+    return CodeResult(code, bool(primed and zero and repeat), bool(one), dv_zero, dv_one, dv_repeat)
 
 
-def simulate(folder, name, text, vdd, temp):
-    deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
+def load(folder, name, code, vdd):
+    waves = read_wrdata(folder / f"{name}.dat")
+    level = supply_level(waves, {})
+    if abs(level - vdd) > 0.01 * vdd:
+        raise BenchError(f"{waves.path}: vddio settles at {level:.3f} V, not {vdd:g} V")
+    return evaluate(waves, code, vdd)
+
+
+def simulate(folder, text):
+    for old in [*folder.glob("trim_code*.dat"), folder / f"{KEPT}.dat"]:
+        old.unlink(missing_ok=True)
+    deck_path, log_path = folder / f"{SESSION}.sp", folder / f"{SESSION}.log"
     deck_path.write_text(text)
     with log_path.open("w") as log:
         done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL)
     if done.returncode:
         raise BenchError(f"ngspice exited with {done.returncode} on {deck_path}; see {log_path}")
-    check_log(log_path.read_text(errors="replace"), temp, log_path)
-    waves = read_wrdata(folder / f"{name}.dat")
-    level = supply_level(waves, {})
-    if abs(level - vdd) > 0.01 * vdd:
-        raise BenchError(f"{waves.path}: vddio settles at {level:.3f} V, not {vdd:g} V")
-    return waves
+    return log_path, log_path.read_text(errors="replace")
+
+
+def run(vdd, temp):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    log_path, log = simulate(folder, deck(header, netlist, vdd, temp))
+
+    # the session's own decision, then every analysis it ran
+    errors = [line.strip() for line in log.splitlines() if LOG_ERRORS.search(line)]
+    if errors:
+        raise BenchError(f"{log_path}: ngspice reports: {errors[0]}")
+    ended = ENDED.findall(log)
+    if len(ended) != 1:
+        raise BenchError(f"{log_path}: the log does not reach the end of the search")
+    stop = int(ended[0])
+    if stop not in (-1, *CODES):
+        raise BenchError(f"{log_path}: the search ended at code {stop}, which is no code")
+    searched = list(CODES) if stop < 0 else list(range(stop + 1))
+    measured = 0 <= stop <= LAST_FIRST_PASS
+    check_log(log, [TESTER_TEMP] * len(searched) + [temp] * measured, log_path)
+
+    results = [load(folder, f"trim_code{code}", code, TESTER_VDD) for code in searched]
+    for result in results:
+        print(f"pass_code{result.code} = {int(result.passed)}")
+        for value in result.differentials:
+            print(f"dv_code{result.code}_mv = {value:.6g}")
+    sys.stdout.flush()
+    found = first_pass(results)
+    if found != (None if stop < 0 else stop):
+        seen = f"no pass up to code {searched[-1]}" if found is None else f"the first pass at code {found}"
+        raise BenchError(f"{log_path}: ngspice ended the search at code {stop}, but the waveforms show {seen}")
+
+    kept = kept_code(results)
+    result = load(folder, KEPT, kept, vdd)
+    if not result.passed:
+        raise BenchError(f"at the kept code {kept} the far cell of bit 15 misreads at {vdd:g} V and {temp:g} C")
+    return kept, result
 
 
 def environment():
@@ -147,32 +285,6 @@ def environment():
         return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     except ValueError:
         raise BenchError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
-
-
-def run(vdd, temp):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-
-    # like the tester, stop at the first code that passes
-    results = []
-    for code in CODES:
-        name = f"trim_code{code}"
-        waves = simulate(folder, name, deck(code, header, netlist, f"{name}.dat", True), TESTER_VDD, TESTER_TEMP)
-        results.append(evaluate(waves, code, TESTER_VDD))
-        if results[-1].passed:
-            break
-    for result in results:
-        print(f"pass_code{result.code} = {int(result.passed)}")
-        print(f"dv_code{result.code}_mv = {result.dv_zero_mv:.6g}")
-        print(f"dv_code{result.code}_mv = {result.dv_one_mv:.6g}")
-    sys.stdout.flush()
-
-    kept = kept_code(results)
-    waves = simulate(folder, "trim_kept", deck(kept, header, netlist, "trim_kept.dat", False), vdd, temp)
-    result = evaluate(waves, kept, vdd)
-    if not result.passed:
-        raise BenchError(f"at the kept code {kept} the far cell of bit 15 misreads at {vdd:g} V and {temp:g} C")
-    return kept, result
 
 
 def main():
@@ -186,8 +298,8 @@ def main():
         print(f"trim: {error}", file=sys.stderr)
         return 1
     print(f"kept_code = {kept}")
-    print(f"dv_trimmed_mv = {result.dv_zero_mv:.6g}")
-    print(f"dv_trimmed_mv = {result.dv_one_mv:.6g}")
+    for value in result.differentials:
+        print(f"dv_trimmed_mv = {value:.6g}")
     return 0
 
 

@@ -1,0 +1,127 @@
+Sense timing
+============
+
+A read is timed by the replica bitline. RWL rises from CKD through the same gates as a wordline, and the 16
+replica cells discharge RBL, whose load is the replica column and the trim units selected by TRIM. When RBL
+crosses the threshold of the trip gate, the trip latch sets, SAE rises and the wordline enable falls. The
+wordline itself leads from CKD2, which follows CKD through a copy of the chain from the trip gate to SAE: a nand2
+with tied inputs, the two latch NOR gates, two inverters, a long-channel pair (0.84/0.30 and 0.42/0.30), the
+nand3 and the SAE driver, loading CKD2 with the input gates of 16 sense amplifiers and a MIM capacitor for the SAE
+wire. The copy cancels the trip-to-SAE delay, so the window from the wordline to SAE is the replica's discharge
+time less the delay of the long-channel pair, and the differential at SAE is
+
+    dv = I_cell * (t_replica(code) - t_pair + t_error) / C_BL
+
+where t_error is what is left of the trip-to-SAE chain after the copy. The sense amplifier delays SAE by two
+inverters to its isolation gates and by two more to its tail, so the latch takes the differential that the
+bitlines hold just after SAE.
+
+Window terms
+------------
+
+Figures from ``signoff sim signoff/wisrep.toml replica --corner CORNER`` on the circuit of commit 49d53aa, on the
+schematic, at the default code 4, in the read of 0 that follows a read. The bench then loaded CKB with 2 registers
+only; the other 20 registers and the 20 fF clock wire of the macro were added after these runs, which in one run
+at tt moved CLK to SAE by 160 ps and the differentials by under 1 mV. The lead is RWL to WL at half swing, the
+trip is RWL to RBL at half swing, and the lead error is the lead less the time from RBL at half swing to SAE.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RWL to RBL (ps)
+     - Lead (ps)
+     - RBL to SAE (ps)
+     - Lead error (ps)
+     - Window (ps)
+     - Slew (mV/ps)
+     - dv, code 4 (mV)
+   * - tt, 1.8 V, 25 C
+     - 191
+     - 460
+     - 462
+     - -2
+     - 193
+     - 0.58
+     - 112
+   * - ss, 1.62 V, -40 C
+     - 231
+     - 653
+     - 690
+     - -37
+     - 268
+     - 0.55
+     - 148
+   * - ff, 1.98 V, 85 C
+     - 166
+     - 353
+     - 349
+     - 5
+     - 162
+     - 0.75
+     - 121
+   * - sf, 1.62 V, 85 C
+     - 238
+     - 559
+     - 569
+     - -10
+     - 248
+     - 0.43
+     - 107
+   * - fs, 1.62 V, -40 C
+     - 211
+     - 529
+     - 546
+     - -16
+     - 227
+     - 0.60
+     - 136
+
+The differential of the same runs at every code, read of 0 after a read, in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 1
+     - Code 4
+     - Code 7
+   * - tt
+     - 54
+     - 65
+     - 112
+     - 171
+   * - ss
+     - 92
+     - 105
+     - 148
+     - 199
+   * - ff
+     - 60
+     - 72
+     - 121
+     - 185
+   * - sf
+     - 53
+     - 64
+     - 107
+     - 160
+   * - fs
+     - 81
+     - 92
+     - 136
+     - 186
+
+A read after a write gives up to 16 mV more at tt and sf, and up to 5 mV more at the other corners, because the
+registered write enable still settles on the trim units when the RBL precharge turns off.
+
+Replica bench against the pattern
+---------------------------------
+
+The replica bench drives the same control, decoder, replica column and column as the macro, with registered
+enables and the loads of the other 15 columns, but holds the address at word 15. At the default code its
+differential agrees with the pattern's within 10 mV at ff and sf, and not at ss and fs, where the pattern reads
+94 to 116 mV and 88 to 119 mV against 148 to 153 mV and 136 to 142 mV in the replica bench. The cause is not
+found yet. The replica bench therefore cannot stand in for the macro at the cold corners, and the trim search
+still runs on the macro.
