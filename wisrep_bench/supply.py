@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .stimulus import BITS, DEFAULT_TRIM, MACRO_LEVELS, PERIOD, ROOT, Cycle, control, fixture
-from .trim import LOG_ERRORS, check_log
+from .trim import LOG_ERRORS, check_log, run_session
 from .waves import BenchError, cycle_windows, read_wrdata, supply_level
 
 # macro instances by block, and the column's own sub-blocks, which share one supply across all 16 columns
@@ -305,14 +305,7 @@ def report(path, environment=None):
 
 def simulate(folder, text):
     (folder / DATA_FILE).unlink(missing_ok=True)
-    deck_path, log_path = folder / f"{SESSION}.sp", folder / f"{SESSION}.log"
-    deck_path.write_text(text)
-    with log_path.open("w") as log:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
-    if done.returncode:
-        raise BenchError(f"ngspice exited with {done.returncode} on {deck_path}; see {log_path}")
-    return log_path, log_path.read_text(errors="replace")
+    return run_session(folder, SESSION, text)
 
 
 def bench():

@@ -230,7 +230,11 @@ def load(folder, name, code, vdd):
 def simulate(folder, text):
     for old in [*folder.glob("trim_code*.dat"), folder / f"{KEPT}.dat"]:
         old.unlink(missing_ok=True)
-    deck_path, log_path = folder / f"{SESSION}.sp", folder / f"{SESSION}.log"
+    return run_session(folder, SESSION, text)
+
+
+def run_session(folder, session, text):
+    deck_path, log_path = folder / f"{session}.sp", folder / f"{session}.log"
     deck_path.write_text(text)
     with log_path.open("w") as log:
         done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
