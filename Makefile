@@ -68,3 +68,8 @@ layout-core: netlist $(LAYOUT_CORE)
 .PHONY: supply-breakdown
 supply-breakdown: deps netlist
 	nice -n 10 $(PYTHON) -m wisrep_bench.supply --corner tt
+
+# each block's shortest bench at the crossings of the supply, temperature and MIM ranges, outside CI
+.PHONY: crossings
+crossings: deps netlist
+	signoff run -j $(SIGNOFF_JOBS) tools/crossings.toml

@@ -29,12 +29,12 @@ set unit_l 0.15
 set unit_mim_w 2.6
 set unit_mim_l 2.6
 
-set bank_front_p_w 1.68
-set bank_front_n_w 0.84
-set bank_inv_p_w 0.84
-set bank_inv_n_w 0.42
-set bank_switch_w 6.72
-set bank_keeper_w 0.84
+set bank_front_p_w 2.52
+set bank_front_n_w 1.26
+set bank_inv_p_w 1.68
+set bank_inv_n_w 0.84
+set bank_switch_w 10.08
+set bank_keeper_w 6.72
 set bank_l 0.15
 set bank_mim_w 10.88
 set bank_mim_l 10.88

@@ -8,41 +8,41 @@ C {devices/iopin.sym} 40 -300 0 0 {name=p1 lab=RBL}
 C {devices/ipin.sym} 40 -260 0 0 {name=p2 lab=WE}
 C {devices/iopin.sym} 40 -220 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} 40 -180 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPI1 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPI1 L=0.15 W=2.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l1 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=WE}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {switch gate} 260 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MNI1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MNI1 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -30 0 1 {name=l5 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l6 sig_type=std_logic lab=WE}
 C {devices/lab_pin.sym} 740 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 0 0 0 {name=MPI2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 0 0 0 {name=MPI2 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 30 0 1 {name=l9 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l10 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 1260 -30 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1260 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {keeper gate} 1300 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 0 0 0 {name=MNI2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 0 0 0 {name=MNI2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -30 0 1 {name=l13 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 1740 0 0 0 {name=l14 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 1780 30 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1780 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MSW L=0.15 W=6.72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MSW L=0.15 W=10.08 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l17 sig_type=std_logic lab=RBL}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l18 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l19 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l20 sig_type=std_logic lab=VDD}
 T {joins the bank within a small part of the write pulse} 260 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 200 0 0 {name=MKP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 200 0 0 {name=MKP L=0.15 W=6.72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 230 0 1 {name=l21 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 700 200 0 0 {name=l22 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 740 170 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 740 200 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {keeps the idle bank at VDD} 780 240 0 0 0.2 0.2 {}
+T {recharges the bank to VDD within one cycle after a write} 780 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CB W=10.88 L=10.88 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 370 0 1 {name=l90 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 200 430 0 1 {name=l91 sig_type=std_logic lab=VSS}
-T {the capacitance of 32 trim units, sized for twice the far cell's flip time at fs} 260 440 0 0 0.2 0.2 {}
+T {about 240 fF, so the write pulse is at least twice the far cell flip time at every corner} 260 440 0 0 0.2 0.2 {}

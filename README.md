@@ -31,30 +31,42 @@ is simulated on transistors in ngspice 45 with the kit's nfet_01v8 and pfet_01v8
 
 ## Results
 
-Figures from `signoff run signoff/wisrep.toml` in the CI run on a clean clone recorded below, on the schematic with
-estimated wire loads. The drawn core is not built yet, so no figure here comes from an extracted layout.
+Figures from `signoff run signoff/wisrep.toml` in the CI run on a clean clone of commit c766424 (`env HOME= bash
+.ci/run`), all on the schematic with estimated wire loads. No figure of `wisrep.toml` comes from an extracted layout:
+the core is drawn and passes DRC and LVS in its own configurations, but the macro configuration does not take it
+yet (see `signoff/pending`). One change came after that run: the write bank's switch, keeper and their drivers were
+widened to mend `write_pulse`, which the run missed at sf (1.93), and that change was checked with the
+`write_margin` bench alone.
 
 | Row | Limit | Worst | Where | Other corners | Status |
 |---|---|---|---|---|---|
 | Pattern, bits read wrong, typical (`pattern_typical`) | 0 | 0 | tt | | met |
-| Pattern, bits read wrong (`pattern`) | 0 | 128 | ss | 0 at tt, ff, sf, fs | not met |
-| Read access, CLK to DOUT (`read_access`) | at most 5 ns | 5.13 ns | ss | 2.31 to 3.57 ns | not met |
-| Differential at SAE, default code (`dv_default`) | 80 to 250 mV | 73.4 mV | ss | 94.5 to 249.3 mV | not met |
-| Supply current, 50 MHz (`supply_current`) | at most 150 uA | 215 uA | tt | | not met |
+| Pattern, bits read wrong (`pattern`) | 0 | 0 | all five | | met |
+| Read access, CLK to DOUT (`read_access`) | at most 5 ns | 3.76 ns | ss | 2.09 to 3.22 ns | met |
+| Read access, stretch (`read_access_stretch`) | at most 3.5 ns | 3.76 ns | ss | | missed, stretch |
+| Differential at SAE, default code (`dv_default`) | 80 to 250 mV | 88.2 mV | fs | 93.9 to 131.0 mV | met |
+| Supply current, 50 MHz (`supply_current`) | at most 150 uA | 210 uA | tt | | not met |
 | Read SNM (`read_snm`) | at least 150 mV | 402 mV | sf | up to 505 mV | met |
 | Read SNM, worst of 50 mismatch samples, 1.62 V, 85 C (`read_snm_mismatch`) | at least 90 mV | 396 mV | tt | | met |
 | Write trip (`write_trip`) | at least 0.35 V | 0.562 V | fs | up to 0.708 V | met |
-| Sense amplifier offset sigma, 50 samples (`sa_offset`) | at most 12 mV | 7.33 mV | tt | | met |
-| Differential after trim (`dv_trimmed`) | 40 to 180 mV | 184 mV, and a misread at ss | ff | 84.7 mV (fs) to 146 mV (sf) | not met |
-| Replica differential at code 0 (`replica_dv_code0`, own) | at least 40 mV | 123 mV | tt | up to 164 mV | met |
-| Far wordline at SAE, code 0 (`replica_far_wordline`, own) | at least 90 % | 92.4 % | ss | up to 95.1 % | met |
-| Write pulse over far-cell flip time (`write_pulse`, own) | at least 2 | 2.08 | ff | up to 2.90 | met |
+| Sense amplifier offset sigma, 50 samples (`sa_offset`) | at most 12 mV | 7.16 mV | tt | | met on the schematic |
+| Differential after trim (`dv_trimmed`) | 40 to 180 mV | 64.6 mV | sf | up to 81.4 mV | met |
+| Replica differential at code 0 (`replica_dv_code0`, own) | at least 40 mV | 53.0 mV | tt | up to 95.6 mV | met |
+| Far wordline at SAE, code 0 (`replica_far_wordline`, own) | at least 90 % | 88.6 % | ff | up to 95.1 % | not met |
+| Write pulse over far-cell flip time (`write_pulse`, own) | at least 2 | 1.93 | sf | up to 3.11 | not met in that run; 2.23 (ff) to 3.08 (ss) after the change, `write_margin` alone |
+| Wordline during the supply ramp (`ramp_wordline`, own) | at most 100 mV | 93.4 mV | ss | from 73.4 mV | met |
 
-At tt the pattern reads in 2.89 ns, of which CLK to WL is 1.89 ns, WL to SAE 0.21 ns and SAE to DOUT 0.79 ns. The
-kept trim code is 1 at every corner, because the search at 1.62 V and 25 C passes code 0 on every process. The
-model, the self-test logic and its flow rows are not built yet and are not measured.
+At ss the read takes 3.76 ns, of which CLK to WL is 2.68 ns, WL to SAE 0.26 ns and SAE to DOUT 0.83 ns. The
+differentials of reads after a write and after a read are within 8 mV of each other at every corner. The model,
+the self-test logic and its flow rows are not built yet and are not measured. Rows not met, and parts not built
+yet, are listed in `signoff/pending` with their reasons.
 
-Rows not met, and parts not built yet, are listed in `signoff/pending` with their reasons.
+The drawn core, from `signoff run` on `signoff/sense_amp.toml` and `signoff/replica_column.toml` in the same CI run
+on the extracted layout, passes DRC and LVS. The sense amplifier is 378.9 um2 and resolves a 20 mV step the right
+way at every corner (`resolve_20mv`). The replica column is 6864 um2 and RWL to TRIP at code 4 is
+0.39 to 0.59 ns (`discharge_code4`, at most 1.0 ns). The planted layout fault (a trim unit's MIM plate left open)
+is caught by LVS. The macro has no feedback amplifier and no self-biased block, so no stability or start-up rows
+apply.
 
 ## Use
 
@@ -63,7 +75,7 @@ make sim-pattern     # the write and read pattern on the whole macro at tt
 make test            # the pytest suite of the measurements and the trim procedure
 ```
 
-Both install numpy, scipy and pytest from PyPI when they are missing. The flow needs ngspice 45, xschem, the sky130A
+Both install numpy, scipy and pytest from PyPI when they are missing. The flow needs ngspice 45, xschem, Magic, Netgen, the sky130A
 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run` judges every configuration in
 `signoff/`; only a last line of SIGNOFF PASS is signed off. `make signoff` runs it on each configuration, and
 `.ci/run` builds everything from source, runs the tests, prints `signoff/pending` and then runs `make signoff`.
@@ -75,36 +87,43 @@ PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff r
 | `make test` | pytest over `tests/` |
 | `make signoff` | `signoff run` on each configuration |
 | `make check-predecoder-swap` | the pattern at tt on a copy with two predecoder outputs exchanged, which must fail |
+| `make layout-core` | draws the core in Magic, extracts it and simulates it in place at tt |
+| `make step-check` | the first 40 pattern cycles at trtol=1 and 1 ns steps against a 20 ps reference (`STEP_CORNER`) |
+| `make trim-threshold` | the trim bench on copies with the latch threshold of bit 15 shifted (`TRIM_CASES`) |
+| `make supply-breakdown` | the supply charge of each block over writes and reads at tt |
+| `make crossings` | each block's shortest bench at the crossings of the ranges (`tools/crossings.toml`) |
 
 ## Layout of the sources
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells: bitcell, replica_cell, precharge, write_driver, sense_amp, dout_latch, dff, nand2, nand3, wl_driver, trim_load, control |
+| `xschem/` | leaf cells: bitcell, replica_cell, precharge, write_driver, sense_amp, dout_latch, dff, nand2, nand3, wl_driver, trim_load, write_bank, control |
 | `spice/` | column, row_decoder, replica_column and wisrep, with the estimated wire loads of the nets that each level owns |
-| `benches/` | ngspice decks: pattern (generated), snm, write_trip, offset, replica, write_margin, column_cells |
-| `wisrep_bench/` | the pattern's stimulus and measurement, and the trim procedure with its command bench |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `benches/` | ngspice decks: pattern (generated), snm, write_trip, offset, replica, write_margin, column_cells, and sense_resolve and replica_discharge for the drawn core |
+| `layout/` | the Magic Tcl script that draws the core |
+| `wisrep_bench/` | the pattern's stimulus and measurement, the trim procedure with its command bench, the step-control comparison and the supply breakdown |
+| `signoff/` | the macro's configuration with the locked limits, the two configurations of the drawn core, and the pending list |
 | `tests/` | pytest cases, the planted faults and their own test inputs |
-| `doc/` | the design review table, cell stability, and notes on design failures |
+| `doc/` | the design review table, cell stability, sense timing, step control, crossings, supply current, notes on design failures and a picture of the core |
 
 ## CI time
 
-One whole `.ci/run` on a clean clone of commit 6842c9f, with an empty HOME, took 3657 s on the 8 cores and
-24 GB of this machine. The pytest suite took 12 s, and `signoff run` gave SIGNOFF OPEN after 3640 s of simulation,
-with six runs at a time (`SIGNOFF_JOBS`, set by the memory of about 3 GB that each whole-macro run holds). The time
-of each bench, from the first to the last file of its run folder, was:
+One whole `.ci/run` on a clean clone of commit c766424, with an empty HOME, took 2634 s on the 8 cores and 24 GB of
+this machine, while two other simulations ran beside it. The whole run used 13,850 s of CPU time (user and system
+time of `.ci/run` and everything it started), nearly all of it in ngspice, against the 8,000 s that must not be
+exceeded and the 7,000 s aimed at, so CI does not fit a 2-core machine yet (`ci_budget` in `signoff/pending`).
+`signoff run` ran six jobs at a time (`SIGNOFF_JOBS`, from the cores and from the memory at 3.8 GB a macro run).
+The time of each bench, from the first to the last file of its run folder, was:
 
 | bench | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| pattern | 3004 s | 3007 s | 2989 s | 2961 s | 3016 s |
-| trim (two macro runs each) | 691 s | 681 s | 684 s | 681 s | 678 s |
-| replica (eight codes) | 480 s | 479 s | 478 s | 483 s | 487 s |
-| write_margin | 121 s | 107 s | 106 s | 106 s | 104 s |
-| snm | under 1 s | 1 s | 1 s | 1 s | 1 s |
-| write_trip | 1 s | 1 s | 1 s | 1 s | 1 s |
+| pattern (66 cycles) | 1636 s | 1652 s | 1649 s | 1639 s | 1642 s |
+| trim (one session) | 424 s | 464 s | 451 s | 379 s | 398 s |
+| replica (eight codes) | 599 s | 593 s | 596 s | 579 s | 581 s |
+| write_margin | 46 s | 37 s | 32 s | 40 s | 45 s |
+| snm | 1 s | 1 s | under 1 s | 1 s | under 1 s |
+| write_trip | 1 s | 1 s | 1 s | under 1 s | under 1 s |
 
-The 50 mismatch samples of `snm` (1.62 V, 85 C) took 28 s in all, the 50 samples of `offset` at tt 248 s, and the
-planted fault 2 s. The pattern bench sets the time of the whole run, because the five corners start together and
-each simulates 1.66 us of the whole macro (about 3,600 transistors) in steps of at most 50 ps. CI therefore takes
-about an hour, twice the 30 minutes aimed at.
+The 50 samples of `offset` at tt took 229 s in all. The sum of the benches above is about 13,700 s, of which the
+pattern is 8,200 s. Each pattern run simulates 1.38 us of the whole macro in steps of at most 50 ps. The longer
+step that would shorten it was compared at ss and moved CLK to DOUT by up to 20 ps (`doc/step_control.rst`).
