@@ -9,7 +9,8 @@ LAYOUT_CORE := build/layout/sense_amp.gds build/layout/replica_column.gds
 SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / (3.8 * 1024 * 1024)); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 STEP_CORNER ?= tt
 
-.PHONY: all deps netlist sim-pattern test signoff check-predecoder-swap step-check
+.PHONY: all deps netlist sim-pattern test signoff check-predecoder-swap step-check trim-threshold layout-core \
+	supply-breakdown crossings
 
 all: netlist
 
@@ -44,14 +45,10 @@ step-check: deps
 	$(PYTHON) -m wisrep_bench.step_control --corner $(STEP_CORNER)
 
 # trim bench on copies with the latch threshold of bit 15 shifted (TRIM_CASES=ss:mid runs one case)
-.PHONY: trim-threshold
 trim-threshold: netlist
 	tools/trim_threshold.sh $(TRIM_CASES)
 
 # core layout: magic returns 0 after a script error, so it reads no console and both outputs are checked
-
-.PHONY: layout-core
-
 $(LAYOUT_CORE) &: layout/core.tcl
 	@mkdir -p build/layout
 	rm -f $(LAYOUT_CORE)
@@ -65,11 +62,9 @@ layout-core: netlist $(LAYOUT_CORE)
 	signoff sim signoff/replica_column.toml discharge --corner tt
 
 # supply charge by block over alternating writes and reads, one whole-macro run at tt
-.PHONY: supply-breakdown
 supply-breakdown: deps netlist
 	nice -n 10 $(PYTHON) -m wisrep_bench.supply --corner tt
 
 # each block's shortest bench at the crossings of the supply, temperature and MIM ranges, outside CI
-.PHONY: crossings
 crossings: deps netlist
 	signoff run -j $(SIGNOFF_JOBS) tools/crossings.toml

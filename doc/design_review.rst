@@ -28,7 +28,7 @@ finding whose part is not built yet is listed in ``signoff/pending`` and says so
      - RWL leads WL by a copy of the trip-to-SAE chain (trip gate, latch gates with their loads, the SAE
        driver with a dummy load). Access devices of 0.42/1.2 set the cell current. In the CI run the average
        bitline slew from WL to SAE is 0.90 mV/ps at tt and 1.14 mV/ps at ff.
-     - ``replica`` bench (lead error, differential at all eight codes), rows ``dv_default`` and ``dv_trimmed``.
+     - ``replica`` bench (advance error, differential at all eight codes), rows ``dv_default`` and ``dv_trimmed``.
    * - R3
      - DOUT followed the written bitlines through the isolation devices during a write.
      - Serious
@@ -125,7 +125,7 @@ finding whose part is not built yet is listed in ``signoff/pending`` and says so
        at the default code spread from 73 to 249 mV.
      - Serious
      - Both fixes were simulated. Firing WL and RWL together gave 940 to 970 mV at tt
-       (``doc/failures/sense_window_without_lead.rst``), so the lead stays, and its copy of the trip-to-SAE chain
+       (``doc/failures/sense_window_without_advance.rst``), so the RWL advance stays, and its copy of the trip-to-SAE chain
        now has the same gates and sizes and drives the input gates of 16 sense amplifiers. The window terms at
        each corner are in ``doc/sense_timing.rst``.
      - Rows ``dv_default`` (88 to 131 mV over the five corners in the pattern bench on the schematic) and

@@ -22,17 +22,17 @@ Window terms
 Figures from ``signoff sim signoff/wisrep.toml replica --corner CORNER`` on the circuit of commit 49d53aa, on the
 schematic, at the default code 4, in the read of 0 that follows a read. The bench then loaded CKB with 2 registers
 only; the other 20 registers and the 20 fF clock wire of the macro were added after these runs, which in one run
-at tt moved CLK to SAE by 160 ps and the differentials by under 1 mV. The lead is RWL to WL at half swing, the
-trip is RWL to RBL at half swing, and the lead error is the lead less the time from RBL at half swing to SAE.
+at tt moved CLK to SAE by 160 ps and the differentials by under 1 mV. The RWL advance is RWL to WL at half swing,
+the trip is RWL to RBL at half swing, and the advance error is the advance less the time from RBL at half swing to SAE.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - RWL to RBL (ps)
-     - Lead (ps)
+     - Advance (ps)
      - RBL to SAE (ps)
-     - Lead error (ps)
+     - Advance error (ps)
      - Window (ps)
      - Slew (mV/ps)
      - dv, code 4 (mV)

@@ -147,6 +147,10 @@ def fixture(cycles, trim):
     return lines
 
 
+# ngspice settings of every macro-level session
+CONTROL_SETTINGS = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=7"]
+
+
 def control(cycles, vectors, data_file, max_step=MAX_STEP, trtol=TRTOL):
     options = [".options klu"] if trtol is None else [".options klu", f".options trtol={trtol:g}"]
     return [
@@ -156,10 +160,7 @@ def control(cycles, vectors, data_file, max_step=MAX_STEP, trtol=TRTOL):
         f".tran 20p {seconds(stop_time(cycles))} 0 {seconds(max_step)}",
         "",
         ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=7",
+        *CONTROL_SETTINGS,
         "run",
         wrapped(f"wrdata {data_file}", vectors),
         ".endc",

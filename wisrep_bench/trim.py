@@ -6,7 +6,8 @@ import sys
 from numbers import Number
 from pathlib import Path
 
-from .stimulus import BITS, PERIOD, ROOT, MACRO_LEVELS, TRIMS, Cycle, control, cycle_start, fixture, wrapped
+from .stimulus import (BITS, CONTROL_SETTINGS, MACRO_LEVELS, PERIOD, ROOT, TRIMS, Cycle, control, cycle_start, fixture,
+                       wrapped)
 from .waves import BenchError, cycle_windows, read_wrdata, sense_edge, supply_level
 
 # The search runs at the tester's condition, the lowest supply at room temperature, on the
@@ -147,10 +148,7 @@ def deck(header, netlist, vdd, temp):
         *setup[:setup.index(".control")],
         "",
         ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=7",
+        *CONTROL_SETTINGS,
         "",
         "* codes stay in this session and change by alter, because a reset expands the macro again",
         "let first = -1",

@@ -2,7 +2,7 @@ Sense window with the wordlines fired together
 ==============================================
 
 One of the two fixes considered for the flat sense window fired WL and RWL together from CKD and removed the
-RWL lead. It was simulated on a scratch bench of the control, the decoder at word 15, the replica column and one
+RWL advance. It was simulated on a scratch bench of the control, the decoder at word 15, the replica column and one
 column with 15 sense amplifiers on SAE, at tt and the default code, on the schematic.
 
 Result
@@ -15,7 +15,7 @@ code, so this fix was not kept.
 
 Fix kept
 --------
-The lead stays, and its copy of the trip-to-SAE chain now uses the same gates with the same sizes and drives the
+The RWL advance stays, and its copy of the trip-to-SAE chain now uses the same gates with the same sizes and drives the
 same kind of load as SAE: the input gates of 16 sense amplifiers and the SAE wire. The long-channel pair in the
 copy (0.84/0.30 and 0.42/0.30) sets the default differential, and it scales with the other gate delays, so it
 takes more time off the window at the slow corners, where the window was longest. The window terms at each

@@ -113,7 +113,9 @@ this machine, while two other simulations ran beside it. The whole run used 13,8
 time of `.ci/run` and everything it started), nearly all of it in ngspice, against the 8,000 s that must not be
 exceeded and the 7,000 s aimed at, so CI does not fit a 2-core machine yet (`ci_budget` in `signoff/pending`).
 `signoff run` ran six jobs at a time (`SIGNOFF_JOBS`, from the cores and from the memory at 3.8 GB a macro run).
-The time of each bench, from the first to the last file of its run folder, was:
+The commits after c766424 (the wider write bank keeper and switch, documents, and two refactors of the bench
+scripts that leave the decks as they were) have not been through a whole CI run. The time of each bench, from the
+first to the last file of its run folder, was:
 
 | bench | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
