@@ -134,18 +134,27 @@ def test_reference_deck():
     assert ".options trtol" not in deck
 
 
-def test_trial_deck():
-    deck = step_control.deck(step_control.TRIAL)
-    assert re.search(r"(?m)^\.options trtol=1$", deck)
-    assert re.search(r"(?m)^\.tran 20p 861n 0 1n$", deck)
+def test_trial_decks():
+    plain, bypass = (step_control.deck(setting) for setting in step_control.TRIALS)
+    for deck in (plain, bypass):
+        assert re.search(r"(?m)^\.options trtol=1$", deck)
+        assert re.search(r"(?m)^\.tran 20p 861n 0 1n$", deck)
+    assert ".options bypass" not in plain
+    assert re.search(r"(?m)^\.options bypass=1$", bypass)
 
 
-def test_decks_differ_only_in_the_step_control():
+@pytest.mark.parametrize("setting", step_control.TRIALS)
+def test_decks_differ_only_in_the_step_control(setting):
     reference = step_control.deck(step_control.REFERENCE).splitlines()
-    trial = step_control.deck(step_control.TRIAL).splitlines()
+    trial = step_control.deck(setting).splitlines()
     changed = [line for line in trial if line not in reference] + [line for line in reference if line not in trial]
-    assert len(changed) == 5
-    assert all(line.startswith(("wisrep pattern", ".options trtol", ".tran")) for line in changed)
+    assert len(changed) == 5 + setting.bypass
+    assert all(line.startswith(("wisrep pattern", ".options trtol", ".options bypass", ".tran")) for line in changed)
+
+
+def test_trial_names_are_distinct():
+    names = [setting.name for setting in (step_control.REFERENCE, *step_control.TRIALS)]
+    assert len(set(names)) == len(names)
 
 
 def test_window_holds_reads_after_writes_and_after_reads():

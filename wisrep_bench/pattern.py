@@ -1,6 +1,6 @@
 import sys
 
-from .stimulus import BITS, DEFAULT_TRIM, MACRO_LEVELS, MAX_STEP, TRTOL, WORDS, Cycle, control, fixture
+from .stimulus import BITS, BYPASS, DEFAULT_TRIM, MACRO_LEVELS, MAX_STEP, TRTOL, WORDS, Cycle, control, fixture
 
 DATA_FILE = "pattern.dat"
 MASK = (1 << BITS) - 1
@@ -50,13 +50,13 @@ def vectors():
             + ["v(xdut.sae)", "v(xdut.strobe)", "v(xdut.bl15)", "v(xdut.blb15)", *sense, "i(vddm)"])
 
 
-def body(cycles, trim=DEFAULT_TRIM, max_step=MAX_STEP, trtol=TRTOL):
+def body(cycles, trim=DEFAULT_TRIM, max_step=MAX_STEP, trtol=TRTOL, bypass=BYPASS):
     return [
         *(f".include $ROOT/{level}" for level in MACRO_LEVELS),
         "",
         *fixture(cycles, trim),
         "",
-        *control(cycles, vectors(), DATA_FILE, max_step, trtol),
+        *control(cycles, vectors(), DATA_FILE, max_step, trtol, bypass),
         ".end",
     ]
 

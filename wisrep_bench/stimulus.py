@@ -27,6 +27,7 @@ TAIL = 1e-9
 # 1 ns steps moved CLK to DOUT by up to 20 ps at ss against a run held to 20 ps.
 MAX_STEP = 50e-12
 TRTOL = None
+BYPASS = False
 
 DRIVER = "sky130_fd_sc_hd__buf_2"
 LOAD = "sky130_fd_sc_hd__inv_1"
@@ -151,8 +152,12 @@ def fixture(cycles, trim):
 CONTROL_SETTINGS = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=7"]
 
 
-def control(cycles, vectors, data_file, max_step=MAX_STEP, trtol=TRTOL):
-    options = [".options klu"] if trtol is None else [".options klu", f".options trtol={trtol:g}"]
+def control(cycles, vectors, data_file, max_step=MAX_STEP, trtol=TRTOL, bypass=BYPASS):
+    options = [".options klu"]
+    if trtol is not None:
+        options.append(f".options trtol={trtol:g}")
+    if bypass:
+        options.append(".options bypass=1")
     return [
         wrapped(".save", vectors),
         "* KLU factors the macro's matrix three times faster than the default solver",
