@@ -8,9 +8,10 @@ LAYOUT_CORE := build/layout/sense_amp.gds build/layout/replica_column.gds
 # one job per core, but no more than the available memory holds at 3.8 GB per macro-level ngspice run
 SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / (3.8 * 1024 * 1024)); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 STEP_CORNER ?= tt
+REPLICA_CORNER ?= tt
 
 .PHONY: all deps netlist sim-pattern test signoff check-predecoder-swap step-check trim-threshold layout-core \
-	supply-breakdown crossings
+	supply-breakdown crossings replica-codes
 
 all: netlist
 
@@ -64,6 +65,10 @@ layout-core: netlist $(LAYOUT_CORE)
 # supply charge by block over alternating writes and reads, one whole-macro run at tt
 supply-breakdown: deps netlist
 	nice -n 10 $(PYTHON) -m wisrep_bench.supply --corner tt
+
+# the replica bench at all eight codes, which CI runs at codes 0 and 4 alone
+replica-codes: netlist
+	tools/replica_codes.sh $(REPLICA_CORNER)
 
 # each block's shortest bench at the crossings of the supply, temperature and MIM ranges, outside CI
 crossings: deps netlist

@@ -1,4 +1,4 @@
-replica timing and differential at every trim code
+replica timing and differential at trim codes 0 and 4
 .include spice/column.spice
 .include spice/row_decoder.spice
 .include spice/replica_column.spice
@@ -125,7 +125,7 @@ xcolq blq blbq 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 doutq vdd 0 column
 .control
 set num_threads=1
 option noinit
-foreach c 0 1 2 3 4 5 6 7
+foreach c 0 4
   alterparam code=$c
   reset
   tran 20p 60n 0 20p

@@ -181,12 +181,30 @@ def misses(found, names):
             or not all(map(close, [name] * len(answers[name]), found[name], answers[name]))]
 
 
-CODE_LOOP = "foreach c 0 1 2 3 4 5 6 7"
+CODE_LOOP = "foreach c 0 4"
+SWEEP_LOOP = "foreach c 0 1 2 3 4 5 6 7"
 
 
 @pytest.fixture(scope="module")
 def replica(tmp_path_factory):
-    return simulate(tmp_path_factory.mktemp("replica"), bench("replica"), "deck_macro.sp")
+    """The deck with the loop of make replica-codes, so that every code is checked."""
+    folder = tmp_path_factory.mktemp("replica")
+    text = bench("replica").read_text()
+    assert CODE_LOOP in text
+    (folder / "replica.sp").write_text(text.replace(CODE_LOOP, SWEEP_LOOP))
+    return simulate(folder, folder / "replica.sp", "deck_macro.sp")
+
+
+def test_replica_loop_widened_by_the_sweep_script():
+    script = (HERE.parent / "tools" / "replica_codes.sh").read_text()
+    assert f"s/^{CODE_LOOP}$/{SWEEP_LOOP}/" in script
+
+
+def test_replica_deck_runs_codes_zero_and_four(tmp_path):
+    found = simulate(tmp_path, bench("replica"), "deck_macro.sp")
+    assert {name for name in found if re.search(r"code\d", name)} == {
+        name for name in replica_answers() if re.search(r"code[04]", name)}
+    assert not misses(found, [name for name in replica_answers() if not re.search(r"code[1-35-7]", name)])
 
 
 @pytest.fixture(scope="module")
@@ -235,8 +253,7 @@ def test_replica_bitline_capacitance(replica):
     assert not misses(replica, ["cbl_ff"])
 
 
-# Each change below breaks the deck in one way, and the known answers at codes 0 and 4 must show it. The copy runs
-# those two codes alone to save time.
+# Each change below breaks the deck in one way, and the known answers at codes 0 and 4 must show it.
 @pytest.mark.parametrize("original, broken", [
     ("v(xcol.xsense.saei)={vdd/2} rise=1", "v(sae)={vdd/2} rise=1"),
     ("v(xcol.xsense.saei)={vdd/2} rise=3", "v(xcol.xsense.saei)={vdd/2} fall=3"),
@@ -251,7 +268,7 @@ def test_replica_answers_catch_a_broken_deck(tmp_path, original, broken):
     text = bench("replica").read_text()
     assert original in text and CODE_LOOP in text
     deck = tmp_path / "replica.sp"
-    deck.write_text(text.replace(original, broken, 1).replace(CODE_LOOP, "foreach c 0 4"))
+    deck.write_text(text.replace(original, broken, 1))
     try:
         found = simulate(tmp_path, deck, "deck_macro.sp")
     except DeckError:
@@ -262,7 +279,7 @@ def test_replica_answers_catch_a_broken_deck(tmp_path, original, broken):
 def test_replica_failed_measure_fails(tmp_path):
     # a failed meas inside the code loop keeps the previous code's value, so only the error shows it
     deck = tmp_path / "replica.sp"
-    text = bench("replica").read_text().replace(CODE_LOOP, "foreach c 0 4")
+    text = bench("replica").read_text()
     deck.write_text(text.replace("v(sae)={vdd/2} rise=4", "v(sae)={vdd/2} rise=5"))
     with pytest.raises(DeckError, match="measure"):
         simulate(tmp_path, deck, "deck_macro.sp")

@@ -135,12 +135,13 @@ def test_reference_deck():
 
 
 def test_trial_decks():
-    plain, bypass = (step_control.deck(setting) for setting in step_control.TRIALS)
-    for deck in (plain, bypass):
-        assert re.search(r"(?m)^\.options trtol=1$", deck)
+    trial, loose, capped = (step_control.deck(setting) for setting in step_control.TRIALS)
+    assert re.search(r"(?m)^\.options trtol=0.5$", trial) and re.search(r"(?m)^\.options trtol=1$", loose)
+    for deck in (trial, loose):
         assert re.search(r"(?m)^\.tran 20p 861n 0 1n$", deck)
-    assert ".options bypass" not in plain
-    assert re.search(r"(?m)^\.options bypass=1$", bypass)
+        assert re.search(r"(?m)^\.options bypass=1$", deck)
+    assert re.search(r"(?m)^\.tran 20p 861n 0 50p$", capped)
+    assert ".options trtol" not in capped and ".options bypass" not in capped
 
 
 @pytest.mark.parametrize("setting", step_control.TRIALS)
@@ -148,7 +149,7 @@ def test_decks_differ_only_in_the_step_control(setting):
     reference = step_control.deck(step_control.REFERENCE).splitlines()
     trial = step_control.deck(setting).splitlines()
     changed = [line for line in trial if line not in reference] + [line for line in reference if line not in trial]
-    assert len(changed) == 5 + setting.bypass
+    assert len(changed) == 4 + (setting.trtol is not None) + setting.bypass
     assert all(line.startswith(("wisrep pattern", ".options trtol", ".options bypass", ".tran")) for line in changed)
 
 

@@ -91,6 +91,7 @@ PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff r
 | `make step-check` | the first 40 pattern cycles at trtol=1 and 1 ns steps against a 20 ps reference (`STEP_CORNER`) |
 | `make trim-threshold` | the trim bench on copies with the latch threshold of bit 15 shifted (`TRIM_CASES`) |
 | `make supply-breakdown` | the supply charge of each block over writes and reads at tt |
+| `make replica-codes` | the replica bench at all eight codes at `REPLICA_CORNER`, on a copy (CI runs codes 0 and 4) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (`tools/crossings.toml`) |
 
 ## Layout of the sources
