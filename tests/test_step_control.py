@@ -135,13 +135,15 @@ def test_reference_deck():
 
 
 def test_trial_decks():
-    trial, loose, capped = (step_control.deck(setting) for setting in step_control.TRIALS)
-    assert re.search(r"(?m)^\.options trtol=0.5$", trial) and re.search(r"(?m)^\.options trtol=1$", loose)
-    for deck in (trial, loose):
+    trial, halfstep, plain = (step_control.deck(setting) for setting in step_control.TRIALS)
+    assert re.search(r"(?m)^\.options trtol=0.4$", trial)
+    for deck in (halfstep, plain):
+        assert re.search(r"(?m)^\.options trtol=0.5$", deck)
+    for deck in (trial, plain):
         assert re.search(r"(?m)^\.tran 20p 861n 0 1n$", deck)
-        assert re.search(r"(?m)^\.options bypass=1$", deck)
-    assert re.search(r"(?m)^\.tran 20p 861n 0 50p$", capped)
-    assert ".options trtol" not in capped and ".options bypass" not in capped
+    assert re.search(r"(?m)^\.tran 20p 861n 0 500p$", halfstep)
+    assert re.search(r"(?m)^\.options bypass=1$", trial) and re.search(r"(?m)^\.options bypass=1$", halfstep)
+    assert ".options bypass" not in plain
 
 
 @pytest.mark.parametrize("setting", step_control.TRIALS)

@@ -34,7 +34,7 @@ class Setting:
 
 
 REFERENCE = Setting("reference", 20e-12)
-TRIALS = (Setting("trial", 1e-9, 0.5, True), Setting("loose", 1e-9, 1, True), Setting("capped", 50e-12))
+TRIALS = (Setting("trial", 1e-9, 0.4, True), Setting("halfstep", 500e-12, 0.5, True), Setting("plain", 1e-9, 0.5))
 
 
 @dataclasses.dataclass
