@@ -116,19 +116,22 @@ xload dout 0 0 vio vio doutb sky130_fd_sc_hd__inv_1
 cload dout 0 10f
 
 * quiet column at rest: a 200 mV step on its bitline gives C_BL from the charge drawn
-vstep blq 0 pwl(0 {vdd} 5n {vdd} 5.2n {vdd-0.2})
+* the 2k source resistance keeps the current smooth, so its integral does not depend on the time step
+vstep stepq 0 pwl(0 {vdd} 5n {vdd} 5.2n {vdd-0.2})
+rstep stepq blq 2k
 vblbq blbq 0 {vdd}
 xcolq blq blbq 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 doutq vdd 0 column
 
-.options klu
-.tran 20p 60n 0 20p
+* step control as in the pattern bench
+.options klu trtol=0.4 bypass=1
+.tran 20p 60n 0 1n
 .control
 set num_threads=1
 option noinit
 foreach c 0 4
   alterparam code=$c
   reset
-  tran 20p 60n 0 20p
+  tran 20p 60n 0 1n
   meas tran supply find v(vdd) at=1n
 
   * reads of 0 after a write and after a read, then of 1: signed, positive toward the stored data

@@ -22,12 +22,12 @@ EDGE = 100e-12
 RAMP = 20e-9
 FIRST_RISE = 60e-9
 TAIL = 1e-9
-# Longer steps move the differential at SAE, by 5 mV at 100 ps, and with 1 ns steps the far cell
-# misreads at code 0, so every step is held to 50 ps. The default trtol stays, because trtol=1 with
-# 1 ns steps moved CLK to DOUT by up to 20 ps at ss against a run held to 20 ps.
-MAX_STEP = 50e-12
-TRTOL = None
-BYPASS = False
+# A largest step of 50 ps left the differential at SAE 10 mV off at ss, so the step follows the truncation
+# error at trtol=0.4 instead (doc/step_control.rst). Bypass skips the evaluation of devices whose terminals
+# have not moved, which is most of the idle array.
+MAX_STEP = 1e-9
+TRTOL = 0.4
+BYPASS = True
 
 DRIVER = "sky130_fd_sc_hd__buf_2"
 LOAD = "sky130_fd_sc_hd__inv_1"
