@@ -122,6 +122,55 @@ rstep stepq blq 2k
 vblbq blbq 0 {vdd}
 xcolq blq blbq 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 doutq vdd 0 column
 
+* cells that no cycle writes start from stored data, because the operating point leaves them at mid-rail,
+* where their access devices load the wordline as no written cell does
+.ic v(xwl15load0.q)=0 v(xwl15load0.qb)={vdd}
+.ic v(xwl15load1.q)={vdd} v(xwl15load1.qb)=0
+.ic v(xwl15load2.q)=0 v(xwl15load2.qb)={vdd}
+.ic v(xwl15load3.q)={vdd} v(xwl15load3.qb)=0
+.ic v(xwl15load4.q)=0 v(xwl15load4.qb)={vdd}
+.ic v(xwl15load5.q)={vdd} v(xwl15load5.qb)=0
+.ic v(xwl15load6.q)=0 v(xwl15load6.qb)={vdd}
+.ic v(xwl15load7.q)={vdd} v(xwl15load7.qb)=0
+.ic v(xwl15load8.q)=0 v(xwl15load8.qb)={vdd}
+.ic v(xwl15load9.q)={vdd} v(xwl15load9.qb)=0
+.ic v(xwl15load10.q)=0 v(xwl15load10.qb)={vdd}
+.ic v(xwl15load11.q)={vdd} v(xwl15load11.qb)=0
+.ic v(xwl15load12.q)=0 v(xwl15load12.qb)={vdd}
+.ic v(xwl15load13.q)={vdd} v(xwl15load13.qb)=0
+.ic v(xwl15load14.q)=0 v(xwl15load14.qb)={vdd}
+.ic v(xcol.xcell0.q)={vdd} v(xcol.xcell0.qb)=0
+.ic v(xcol.xcell1.q)=0 v(xcol.xcell1.qb)={vdd}
+.ic v(xcol.xcell2.q)={vdd} v(xcol.xcell2.qb)=0
+.ic v(xcol.xcell3.q)=0 v(xcol.xcell3.qb)={vdd}
+.ic v(xcol.xcell4.q)={vdd} v(xcol.xcell4.qb)=0
+.ic v(xcol.xcell5.q)=0 v(xcol.xcell5.qb)={vdd}
+.ic v(xcol.xcell6.q)={vdd} v(xcol.xcell6.qb)=0
+.ic v(xcol.xcell7.q)=0 v(xcol.xcell7.qb)={vdd}
+.ic v(xcol.xcell8.q)={vdd} v(xcol.xcell8.qb)=0
+.ic v(xcol.xcell9.q)=0 v(xcol.xcell9.qb)={vdd}
+.ic v(xcol.xcell10.q)={vdd} v(xcol.xcell10.qb)=0
+.ic v(xcol.xcell11.q)=0 v(xcol.xcell11.qb)={vdd}
+.ic v(xcol.xcell12.q)={vdd} v(xcol.xcell12.qb)=0
+.ic v(xcol.xcell13.q)=0 v(xcol.xcell13.qb)={vdd}
+.ic v(xcol.xcell14.q)={vdd} v(xcol.xcell14.qb)=0
+.ic v(xcolq.xcell0.q)=0 v(xcolq.xcell0.qb)={vdd}
+.ic v(xcolq.xcell1.q)={vdd} v(xcolq.xcell1.qb)=0
+.ic v(xcolq.xcell2.q)=0 v(xcolq.xcell2.qb)={vdd}
+.ic v(xcolq.xcell3.q)={vdd} v(xcolq.xcell3.qb)=0
+.ic v(xcolq.xcell4.q)=0 v(xcolq.xcell4.qb)={vdd}
+.ic v(xcolq.xcell5.q)={vdd} v(xcolq.xcell5.qb)=0
+.ic v(xcolq.xcell6.q)=0 v(xcolq.xcell6.qb)={vdd}
+.ic v(xcolq.xcell7.q)={vdd} v(xcolq.xcell7.qb)=0
+.ic v(xcolq.xcell8.q)=0 v(xcolq.xcell8.qb)={vdd}
+.ic v(xcolq.xcell9.q)={vdd} v(xcolq.xcell9.qb)=0
+.ic v(xcolq.xcell10.q)=0 v(xcolq.xcell10.qb)={vdd}
+.ic v(xcolq.xcell11.q)={vdd} v(xcolq.xcell11.qb)=0
+.ic v(xcolq.xcell12.q)=0 v(xcolq.xcell12.qb)={vdd}
+.ic v(xcolq.xcell13.q)={vdd} v(xcolq.xcell13.qb)=0
+.ic v(xcolq.xcell14.q)=0 v(xcolq.xcell14.qb)={vdd}
+.ic v(xcolq.xcell15.q)={vdd} v(xcolq.xcell15.qb)=0
+
 * step control as in the pattern bench
 .options klu trtol=0.4 bypass=1
 .tran 20p 60n 0 1n

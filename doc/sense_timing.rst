@@ -119,9 +119,9 @@ registered write enable still settles on the trim units when the RBL precharge t
 Replica bench against the pattern
 ---------------------------------
 
-The replica bench drives the same control, decoder, replica column and column as the macro, with registered
-enables and the loads of the other 15 columns, but holds the address at word 15. At the default code its
-differential agrees with the pattern's within 10 mV at ff and sf, and not at ss and fs, where the pattern reads
-94 to 116 mV and 88 to 119 mV against 148 to 153 mV and 136 to 142 mV in the replica bench. The cause is not
-found yet. The replica bench therefore cannot stand in for the macro at the cold corners, and the trim search
-still runs on the macro.
+The replica testbench drives the same control, decoder, replica column and column as the macro, with registered
+enables and the loads of the other 15 columns, but holds the address at word 15. Until its unwritten cells were
+given stored data it read 40 to 55 mV higher than the pattern at ss and fs, because those cells sat at mid-rail and
+sped up wordline 15 (``doc/failures/replica_bench_mid_rail_cells.rst``). With the cells set, one run at ss gave
+103.3 to 108.1 mV at code 4 against 105.4 to 110.0 mV in the pattern's 20 ps reference run at ss. The other corners
+are compared in the CI run that the README names. The window terms above come from runs made before that change.

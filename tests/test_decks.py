@@ -415,3 +415,30 @@ def test_figure_that_is_no_number_fails(tmp_path):
     deck.write_text(bench("snm").read_text().replace("$&read_snm_mv", "none"))
     with pytest.raises(DeckError, match="unparsed line 'read_snm_mv = none'"):
         simulate(tmp_path, deck, "deck_latch_cell.sp", **SYMMETRIC)
+
+
+# cells that the bench never writes
+
+def initial_data(text):
+    """{cell: (q, qb)} from the .ic cards of a deck."""
+    found = {}
+    for cell, node, value in re.findall(r"v\(([\w.]+)\.(qb?)\)=(\S+)", "\n".join(
+            line for line in joined(text.splitlines()) if line.lower().startswith(".ic"))):
+        found.setdefault(cell, {})[node] = value
+    return {cell: (nodes.get("q"), nodes.get("qb")) for cell, nodes in found.items()}
+
+
+@pytest.mark.parametrize("deck, cells", [
+    ("replica", [f"xwl15load{k}" for k in range(15)] + [f"xcol.xcell{k}" for k in range(15)]
+     + [f"xcolq.xcell{k}" for k in range(16)]),
+    ("write_margin", [f"xwl15load{k}" for k in range(15)] + [f"xcol.xcell{k}" for k in range(16)]),
+])
+def test_unwritten_cells_start_from_stored_data(deck, cells):
+    data = initial_data(bench(deck).read_text())
+    assert [cell for cell in cells if cell not in data] == []
+    assert all(sorted(data[cell]) == ["0", "{vdd}"] for cell in cells)
+
+
+def test_initial_data_reads_both_nodes():
+    assert initial_data(".ic v(xa.q)=0 v(xa.qb)={vdd}\n.ic v(xb.q)={vdd}\n* .ic v(xc.q)=0") == {
+        "xa": ("0", "{vdd}"), "xb": ("{vdd}", None)}

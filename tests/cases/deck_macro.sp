@@ -10,6 +10,8 @@ by y vgnd v = v(vpwr, a)
 * wordline load
 .subckt bitcell bl blb wl vdd vss
 rwl wl vss 1g
+rq q vss 1g
+rqb qb vss 1g
 .ends bitcell
 
 * rising-edge register, master open while ck is low and slave while it is high
@@ -156,6 +158,22 @@ bbl bl vss i = (v(bl) - v(vdd) + v(shape)*v(dropbl)) * (1 - v(preb)/v(vdd)) / 10
 bblb blb vss i = (v(blb) - v(vdd) + v(shape)*v(dropblb)) * (1 - v(preb)/v(vdd)) / 100
 cbl bl vss 150f
 cblb blb vss 150f
+* the other cells of the column, so that initial conditions on their nodes resolve
+xcell0 bl blb wl0 vdd vss bitcell
+xcell1 bl blb wl1 vdd vss bitcell
+xcell2 bl blb wl2 vdd vss bitcell
+xcell3 bl blb wl3 vdd vss bitcell
+xcell4 bl blb wl4 vdd vss bitcell
+xcell5 bl blb wl5 vdd vss bitcell
+xcell6 bl blb wl6 vdd vss bitcell
+xcell7 bl blb wl7 vdd vss bitcell
+xcell8 bl blb wl8 vdd vss bitcell
+xcell9 bl blb wl9 vdd vss bitcell
+xcell10 bl blb wl10 vdd vss bitcell
+xcell11 bl blb wl11 vdd vss bitcell
+xcell12 bl blb wl12 vdd vss bitcell
+xcell13 bl blb wl13 vdd vss bitcell
+xcell14 bl blb wl14 vdd vss bitcell
 xcell15 bl blb wl15 vdd vss far_cell
 xsense bl blb sae sa sab vdd vss sense_amp
 xout sa sab strobe dout vdd vss dout_latch
