@@ -10,7 +10,7 @@ SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$
 STEP_CORNER ?= tt
 
 .PHONY: all deps netlist sim-pattern test signoff check-predecoder-swap step-check trim-threshold layout-core \
-	supply-breakdown crossings
+	supply-breakdown crossings mismatch-replica
 
 all: netlist
 
@@ -68,3 +68,14 @@ supply-breakdown: deps netlist
 # each block's shortest bench at the crossings of the supply, temperature and MIM ranges, outside CI
 crossings: deps netlist
 	signoff run -j $(SIGNOFF_JOBS) tools/crossings.toml
+
+# replica bench at code 4 with 20 fixed-seed mismatch samples at tt, one run at a time, outside CI
+mismatch-replica: deps netlist
+	@mkdir -p build/mismatch_replica
+	sed 's/^foreach c 0 1 2 3 4 5 6 7$$/foreach c 4/' benches/replica.sp > build/mismatch_replica/replica.sp
+	@grep -qx 'foreach c 4' build/mismatch_replica/replica.sp || { echo "benches/replica.sp has no loop over the eight codes"; exit 1; }
+	nice -n 10 signoff sim -j 1 tools/mismatch_replica.toml replica --corner tt --out build/mismatch_replica/run; \
+	status=$$?; \
+	$(PYTHON) -m wisrep_bench.mismatch_replica build/mismatch_replica/run/spec/replica > build/mismatch_replica/summary.txt || status=1; \
+	cat build/mismatch_replica/summary.txt; \
+	exit $$status
