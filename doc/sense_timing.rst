@@ -125,3 +125,46 @@ differential agrees with the pattern's within 10 mV at ff and sf, and not at ss 
 94 to 116 mV and 88 to 119 mV against 148 to 153 mV and 136 to 142 mV in the replica bench. The cause is not
 found yet. The replica bench therefore cannot stand in for the macro at the cold corners, and the trim search
 still runs on the macro.
+
+Mismatch at the default code
+----------------------------
+
+``make mismatch-replica`` runs the replica bench at code 4 only, at tt (1.8 V, 25 C), in 20 mismatch samples with
+the kit's mismatch models and fixed seeds 1 to 20 (``signoff sim -j 1 tools/mismatch_replica.toml replica --corner
+tt``). The deck is ``benches/replica.sp`` with its loop over the codes cut to code 4, and
+``python3 -m wisrep_bench.mismatch_replica`` reads the signed differential at SAE of the four reads from each
+sample's log. The run is outside CI. Figures from one run on the circuit of commit 30e503f, on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Read
+     - Mean (mV)
+     - Sigma (mV)
+     - Lowest (mV)
+     - Highest (mV)
+   * - 0 after a write
+     - 122.8
+     - 17.6
+     - 94.8
+     - 153.6
+   * - 1 after a write
+     - 121.8
+     - 17.0
+     - 95.7
+     - 153.7
+   * - 0 after a read
+     - 119.3
+     - 17.5
+     - 91.9
+     - 149.3
+   * - 1 after a read
+     - 118.3
+     - 17.0
+     - 92.4
+     - 150.1
+
+Every sample read all four words right. The spread is mostly timing that both data share. Within a sample the four
+differentials correlate by 0.98 or more, and the read of 0 less the read of 1 after a read has a sigma of 3.4 mV.
+The RWL advance has a sigma of 17.6 ps and the window from WL to SAE 16 ps, against 0.7 ps for RWL to RBL, so the
+mismatch of the gate chain that sets the advance is the largest term.
