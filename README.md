@@ -92,6 +92,7 @@ PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff r
 | `make trim-threshold` | the trim bench on copies with the latch threshold of bit 15 shifted (`TRIM_CASES`) |
 | `make supply-breakdown` | the supply charge of each block over writes and reads at tt |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (`tools/crossings.toml`) |
+| `make mismatch-replica` | the replica bench at code 4 in 20 fixed-seed mismatch samples at tt (`tools/mismatch_replica.toml`) |
 
 ## Layout of the sources
 
@@ -101,10 +102,10 @@ PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff r
 | `spice/` | column, row_decoder, replica_column and wisrep, with the estimated wire loads of the nets that each level owns |
 | `benches/` | ngspice decks: pattern (generated), snm, write_trip, offset, replica, write_margin, column_cells, and sense_resolve and replica_discharge for the drawn core |
 | `layout/` | the Magic Tcl script that draws the core |
-| `wisrep_bench/` | the pattern's stimulus and measurement, the trim procedure with its command bench, the step-control comparison and the supply breakdown |
+| `wisrep_bench/` | the pattern's stimulus and measurement, the trim procedure with its command bench, the step-control comparison, the supply breakdown and the spread of the replica mismatch run |
 | `signoff/` | the macro's configuration with the locked limits, the two configurations of the drawn core, and the pending list |
 | `tests/` | pytest cases, the planted faults and their own test inputs |
-| `doc/` | the design review table, cell stability, sense timing, step control, crossings, supply current, notes on design failures and a picture of the core |
+| `doc/` | the design review table, cell stability, sense timing, the trim procedure, step control, crossings, supply current, notes on design failures and a picture of the core |
 
 ## CI time
 
