@@ -164,7 +164,7 @@ sample's log. The run is outside CI. Figures from one run on the circuit of comm
      - 92.4
      - 150.1
 
-Every sample read all four words right. The spread is mostly timing that both data share. Within a sample the four
-differentials correlate by 0.98 or more, and the read of 0 less the read of 1 after a read has a sigma of 3.4 mV.
-The RWL advance has a sigma of 17.6 ps and the window from WL to SAE 16 ps, against 0.7 ps for RWL to RBL, so the
-mismatch of the gate chain that sets the advance is the largest term.
+In every sample all four reads ended right. The spread is mostly timing that both data share. Within a sample the
+four differentials correlate by 0.98 or more, and the read of 0 less the read of 1 after a read has a sigma of
+3.4 mV. The RWL advance has a sigma of 17.6 ps and the window from WL to SAE 16 ps, against 0.7 ps for RWL to RBL,
+so the mismatch of the gate chain that sets the advance is the largest term.
