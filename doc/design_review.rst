@@ -67,8 +67,9 @@ finding whose part is not built yet is listed in ``signoff/pending`` and says so
      - A first pass at code 7 was kept with no guard step, and the reject branches were never run.
      - Moderate
      - A first pass above code 6, or no pass, rejects the part.
-     - ``tests/test_trim.py`` with first passes at 0, 6, 7 and none. The run with a planted latch threshold shift
-       is not made yet.
+     - ``tests/test_trim.py`` with first passes at 0, 6, 7 and none. ``make trim-threshold`` with a planted latch
+       threshold shift at ss and ff keeps code 4 for the mid shift and rejects the part for the beyond shift
+       (``doc/trim.rst``).
    * - R10
      - The CI time budget left out faults, builds and layout.
      - Moderate

@@ -3,10 +3,10 @@
 # planned, or with neither a kept code nor a rejection.
 set -euo pipefail
 
-# shift on the gate of MNL in volts, to be reset whenever the sense amplifier or the replica changes
-# mid puts the first pass at code 3 (code 4 kept), and beyond leaves no passing code
-MID_SHIFT_SS=0.147
-MID_SHIFT_FF=0.147
+# shift on the gate of MNL in volts, between the replica bench's thresholds at codes 2 and 3 (doc/trim.rst),
+# set again whenever the sense amplifier, the replica or the control changes
+MID_SHIFT_SS=0.157
+MID_SHIFT_FF=0.153
 BEYOND_SHIFT_SS=0.3
 BEYOND_SHIFT_FF=0.3
 

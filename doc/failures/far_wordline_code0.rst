@@ -8,9 +8,10 @@ against the project's own floor of 90% (row ``replica_far_wordline``).
 Cause
 -----
 The wordline is slow because of its load, and the window at code 0 is shorter than the last part of its edge. Each
-wordline carries 32 access gates of 0.42/1.2, about 145 fF with its wire by the usual gate capacitance estimate,
-and the wl_driver's 4.2 um PMOS charges it. A copy of the replica bench cut to code 0, with the edges of WL15 and its driver input measured in the read of
-0 after a read, gave at ff (1.98 V, 85 C) on the circuit of commit 30e503f:
+wordline carries 32 access gates of 0.42/1.2, about 145 fF with its wire by the usual gate capacitance estimate, and
+the wl_driver's 4.2 um PMOS charges it. A scratch copy of the replica bench cut to code 0, not kept in the project,
+with the edges of WL15 and its driver input measured in the read of 0 after a read, gave at ff (1.98 V, 85 C) on the
+circuit of commit 30e503f:
 
 .. list-table::
    :header-rows: 1
