@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
-# Arguments are corner:size cases, all four by default. A case fails when it ends otherwise than
-# planned, or with neither a kept code nor a rejection.
+# cases as corner:size, all four by default
 set -euo pipefail
 
 # shift on the gate of MNL in volts, between the replica bench's thresholds at codes 2 and 3 (doc/trim.rst),
