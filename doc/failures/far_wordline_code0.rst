@@ -64,8 +64,9 @@ for the same reason as the nand3's own pull-ups.
 
 Fix
 ---
-None yet, and the row stays in ``signoff/pending``. The driver at 5.6/2.8 gives the margin at ff but is expected to
-lift the ramp level in the pattern above 100 mV at ss. A fix must either hold the wordlines low before the logic is
-defined, with a device that needs no PMOS to conduct, or speed the wordline without a wider driver PMOS. A clamp
-gated through a capacitor from VDD would follow only a fast ramp such as the bench's 20 ns, not a slow one. The
-pattern was not run with any of these sizes.
+None yet, and the row stays in ``signoff/pending``. The driver at 5.6/2.8 gives the margin at ff but lifts the
+wordlines in the pattern's supply ramp above the ceiling. A scratch copy of the pattern cut to its first 59 ns (the
+ramp, with CLK low) gave at ss 93.4 mV with the built driver, the figure of the CI run, and 107.7 mV at 5.6/2.8. A
+fix must either hold the wordlines low before the logic is defined, with a device that needs no PMOS to conduct, or
+speed the wordline without a wider driver PMOS. A clamp gated through a capacitor from VDD would follow only a fast
+ramp such as the bench's 20 ns, not a slow one. The whole pattern was not run with any of these sizes.
