@@ -11,7 +11,7 @@ STEP_CORNER ?= tt
 REPLICA_CORNER ?= tt
 
 .PHONY: all deps netlist sim-pattern test signoff check-predecoder-swap step-check trim-threshold layout-core \
-	supply-breakdown crossings replica-codes
+	supply-breakdown crossings replica-codes mismatch-replica
 
 all: netlist
 
@@ -73,3 +73,14 @@ replica-codes: netlist
 # each block's shortest bench at the crossings of the supply, temperature and MIM ranges, outside CI
 crossings: deps netlist
 	signoff run -j $(SIGNOFF_JOBS) tools/crossings.toml
+
+# replica bench at code 4 with 20 fixed-seed mismatch samples at tt, one run at a time, outside CI
+mismatch-replica: deps netlist
+	@mkdir -p build/mismatch_replica
+	sed 's/^foreach c 0 4$$/foreach c 4/' benches/replica.sp > build/mismatch_replica/replica.sp
+	@grep -qx 'foreach c 4' build/mismatch_replica/replica.sp || { echo "benches/replica.sp has no loop over codes 0 and 4"; exit 1; }
+	nice -n 10 signoff sim -j 1 tools/mismatch_replica.toml replica --corner tt --out build/mismatch_replica/run; \
+	status=$$?; \
+	$(PYTHON) -m wisrep_bench.mismatch_replica build/mismatch_replica/run/spec/replica > build/mismatch_replica/summary.txt || status=1; \
+	cat build/mismatch_replica/summary.txt; \
+	exit $$status
