@@ -84,6 +84,39 @@ def test_source_with_flipped_sign_breaks_the_balance():
         breakdown.check()
 
 
+# idle current
+
+def test_known_idle_current():
+    breakdown = measured({"control": (300 * FEMTO, 200 * FEMTO)}, static={"precharge": 2e-6, "output_latch": 0.5e-6})
+    assert block(breakdown, "precharge").idle == pytest.approx(2e-6, rel=0.01)
+    assert block(breakdown, "output_latch").idle == pytest.approx(0.5e-6, rel=0.01)
+    assert block(breakdown, "control").idle == pytest.approx(0, abs=1e-12)
+    assert breakdown.whole.idle == pytest.approx(2.5e-6, rel=0.01)
+    figures = dict(line.split(" = ") for line in breakdown.figures())
+    assert float(figures["idle_na_precharge"]) == pytest.approx(2000, rel=0.01)
+    assert float(figures["idle_na_macro"]) == pytest.approx(2500, rel=0.01)
+
+
+def test_idle_current_doubles():
+    single = measured({}, static={"decoder": 1e-6})
+    double = measured({}, static={"decoder": 2e-6})
+    assert block(double, "decoder").idle / block(single, "decoder").idle == pytest.approx(2, rel=0.01)
+
+
+def test_idle_current_with_flipped_sign_is_negative():
+    breakdown = measured({}, static={"cells": 1e-6}, flipped=("cells",))
+    assert block(breakdown, "cells").idle == pytest.approx(-1e-6, rel=0.01)
+
+
+def test_idle_needs_settled_supply_before_the_first_edge(tmp_path):
+    waves = supply_waves({}, static={"cells": 1e-6})
+    kept = waves.time >= 55e-9
+    waves.time = waves.time[kept]
+    waves.columns = {name: values[kept] for name, values in waves.columns.items()}
+    with pytest.raises(BenchError, match="idle current"):
+        supply.report(write_file(tmp_path / "supply.dat", waves))
+
+
 # ranking and the whole
 
 @pytest.mark.parametrize("larger, smaller", [("precharge", "cells"), ("cells", "precharge")])

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .stimulus import BITS, DEFAULT_TRIM, MACRO_LEVELS, PERIOD, ROOT, Cycle, control, fixture
+from .stimulus import BITS, DEFAULT_TRIM, MACRO_LEVELS, PERIOD, RAMP, ROOT, Cycle, control, fixture
 from .trim import LOG_ERRORS, check_log, run_session
 from .waves import BenchError, cycle_windows, read_wrdata, supply_level
 
@@ -39,6 +39,9 @@ MASK = (1 << BITS) - 1
 PAIRS = 4
 BUSY = 1
 BALANCE = 0.01
+# idle current over 10 ns that end 1 ns before the first clock edge, clear of the clock driver's slope
+IDLE = 10e-9
+GUARD = 1e-9
 
 WHOLE = "i(vddm)"
 DATA_FILE = "supply.dat"
@@ -195,6 +198,7 @@ class Block:
     write: float
     read: float
     busy: float
+    idle: float
 
     @property
     def label(self):
@@ -211,7 +215,7 @@ class Breakdown:
     @property
     def total(self):
         return Block("sum", *(sum(getattr(block, field) for block in self.blocks)
-                              for field in ("write", "read", "busy")))
+                              for field in ("write", "read", "busy", "idle")))
 
     def ranked(self):
         return sorted(self.blocks, key=lambda block: block.busy, reverse=True)
@@ -234,19 +238,21 @@ class Breakdown:
         rows = [("bit_errors", self.bit_errors)]
         for block in self.ranked():
             rows += [(f"q_write_fc_{block.name}", block.write * 1e15), (f"q_read_fc_{block.name}", block.read * 1e15),
-                     (f"share_pct_{block.name}", self.share(block)), (f"idd_ua_{block.name}", self.current(block) * 1e6)]
-        rows += [("idd_ua_blocks", self.current(self.total) * 1e6), ("idd_ua_macro", self.current(self.whole) * 1e6)]
+                     (f"share_pct_{block.name}", self.share(block)), (f"idd_ua_{block.name}", self.current(block) * 1e6),
+                     (f"idle_na_{block.name}", block.idle * 1e9)]
+        rows += [("idd_ua_blocks", self.current(self.total) * 1e6), ("idd_ua_macro", self.current(self.whole) * 1e6),
+                 ("idle_na_macro", self.whole.idle * 1e9)]
         return [f"{name} = {value:.6g}" for name, value in rows]
 
     def table(self):
-        head = ("Block", "Write cycle (fC)", "Read cycle (fC)", "Share (%)", "Average (uA)")
+        head = ("Block", "Write cycle (fC)", "Read cycle (fC)", "Share (%)", "Average (uA)", "Idle (nA)")
         rows = [(block.label, f"{block.write * 1e15:.1f}", f"{block.read * 1e15:.1f}", f"{self.share(block):.1f}",
-                 f"{self.current(block) * 1e6:.2f}") for block in self.ranked()]
+                 f"{self.current(block) * 1e6:.2f}", f"{block.idle * 1e9:.1f}") for block in self.ranked()]
         total = self.total
         rows.append(("sum of blocks", f"{total.write * 1e15:.1f}", f"{total.read * 1e15:.1f}", "100.0",
-                     f"{self.current(total) * 1e6:.2f}"))
+                     f"{self.current(total) * 1e6:.2f}", f"{total.idle * 1e9:.1f}"))
         rows.append(("macro supply", f"{self.whole.write * 1e15:.1f}", f"{self.whole.read * 1e15:.1f}", "",
-                     f"{self.current(self.whole) * 1e6:.2f}"))
+                     f"{self.current(self.whole) * 1e6:.2f}", f"{self.whole.idle * 1e9:.1f}"))
         widths = [max(len(row[i]) for row in [head, *rows]) for i in range(len(head))]
         rule = "  ".join("=" * width for width in widths)
         lines = [rule, "  ".join(text.ljust(width) for text, width in zip(head, widths)).rstrip(), rule]
@@ -265,8 +271,9 @@ def drawn(waves, column, starts, ends, writes, reads):
     # every source has its plus node on the load side, so the current drawn is minus the branch current
     current = -waves[column]
     cycles = [charge(waves.time, current, start, end) for start, end in zip(starts, ends)]
+    idle = charge(waves.time, current, starts[0] - GUARD - IDLE, starts[0] - GUARD) / IDLE
     return (float(np.mean([cycles[k] for k in writes])), float(np.mean([cycles[k] for k in reads])),
-            sum(cycles[k] for k in writes + reads))
+            sum(cycles[k] for k in writes + reads), idle)
 
 
 def read_errors(waves, cycles, starts, ends, vdd):
@@ -287,6 +294,9 @@ def measure(waves, cycles, vdd):
         raise BenchError(f"{waves.path}: the busy cycles need both a write and a read")
     if busy != list(range(busy[0], busy[-1] + 1)):
         raise BenchError(f"{waves.path}: the busy cycles are not one run")
+    if starts[0] - GUARD - IDLE < max(RAMP, waves.time[0]):
+        raise BenchError(f"{waves.path}: the first clock edge at {starts[0] * 1e9:.3f} ns leaves no "
+                         f"{IDLE * 1e9:g} ns of settled supply before it for the idle current")
 
     blocks = [Block(block, *drawn(waves, f"i({source(block)})", starts, ends, writes, reads)) for block in BLOCKS]
     whole = Block("macro", *drawn(waves, WHOLE, starts, ends, writes, reads))

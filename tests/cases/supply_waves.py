@@ -18,8 +18,9 @@ def pulse(time, start, amplitude):
     return amplitude * (ramp(time, start) - ramp(time, start + PULSE))
 
 
-def supply_waves(charges, vdd=1.8, whole_scale=1.0, flipped=(), wrong_bits=0, path="synthetic.dat"):
-    """Waves of the supply schedule, in which each block draws charges[block] = (per write, per read) coulombs."""
+def supply_waves(charges, vdd=1.8, whole_scale=1.0, flipped=(), wrong_bits=0, static=None, path="synthetic.dat"):
+    """Waves of the supply schedule, in which each block draws charges[block] = (per write, per read) coulombs,
+    on top of a constant static[block] amperes."""
     cycles = supply.schedule()
     time = np.arange(0, stop_time(cycles) + STEP / 2, STEP)
 
@@ -42,7 +43,7 @@ def supply_waves(charges, vdd=1.8, whole_scale=1.0, flipped=(), wrong_bits=0, pa
     # branch currents are negative while a source delivers
     total = np.zeros_like(time)
     for block in supply.BLOCKS:
-        drawn = np.zeros_like(time)
+        drawn = np.full_like(time, (static or {}).get(block, 0.0))
         write, read = charges.get(block, (0.0, 0.0))
         for k, cycle in enumerate(cycles):
             if cycle.kind in ("write", "read"):
