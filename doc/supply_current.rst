@@ -60,11 +60,16 @@ Measurement
 
 The charge of each block is integrated over each cycle, from one rising edge of CLK to the next. The charge per write
 cycle and per read cycle is the mean over the four busy writes and the four busy reads, and the average current is
-the charge of all eight busy cycles over their 160 ns. The testbench fails if the sum of the blocks differs from the
+the charge of all eight busy cycles over their 160 ns. The idle current is the mean of each branch over the 10 ns
+that end 1 ns before the first clock edge, 29 ns after the end of the supply ramp, so it is taken from the
+transient and not from an operating point, which in ngspice can fail silently and leave latches metastable. The
+testbench fails if the sum of the blocks differs from the
 current of ``vddm`` by more than 1% over the writes, the reads or all busy cycles. It also fails on any ngspice error,
 a missing or garbled data file, or an analysis at a temperature other than the corner's. It prints, for each block,
-``q_write_fc_BLOCK``, ``q_read_fc_BLOCK``, ``share_pct_BLOCK`` and ``idd_ua_BLOCK``, then ``idd_ua_blocks``,
-``idd_ua_macro`` and ``bit_errors`` (bits of the busy reads that differ from the written word).
+``q_write_fc_BLOCK``, ``q_read_fc_BLOCK``, ``share_pct_BLOCK``, ``idd_ua_BLOCK`` and ``idle_na_BLOCK``, then
+``idd_ua_blocks``, ``idd_ua_macro``, ``idle_na_macro`` and ``bit_errors`` (bits of the busy reads that differ from
+the written word). It also fails if the record holds no settled interval for the idle current before the first
+clock edge.
 
 ``make supply-breakdown`` writes the scratch configuration ``build/supply/supply.toml``, which includes
 ``signoff/wisrep.toml`` and adds the command bench ``supply``, and runs it with
@@ -72,44 +77,145 @@ a missing or garbled data file, or an analysis at a temperature other than the c
 deck ``supply.sp``, the log and the data file ``supply.dat``. ``python3 -m wisrep_bench.supply report FILE``
 prints the table again from a data file. The run simulates the whole macro and holds about 3 GB.
 
+
 Results
 -------
 
-One run has been made, at tt (1.8 V, 25 C) on the schematic, by ``make supply-breakdown`` on commit 12cc838 with
-the replica bitline wire estimate ``crbl`` moved from the replica column to the macro level in the work tree, which
-leaves the circuit unchanged. The transient stopped at 21.8 ns, in the idle interval after the supply ramp and
-before the first clock edge at 60 ns, with "Timestep too small" at node ``xdut.xcol1.xsense.saei``. The testbench
-exited with an error, so no cycle was simulated and no breakdown of the write and read cycles exists yet.
+The figures below come from ``make supply-breakdown`` at tt (1.8 V, 25 C) on the schematic, with the estimated wire
+loads of the SPICE levels, on commit 30e503f with the idle current read from the same data file by the measurement
+of commit adc85c0. The sum of the blocks equals the current of ``vddm`` to 0.1 fC, and the eight busy reads gave no
+bit error. The average over the busy cycles, 217 uA, is close to the 210 uA that the ``pattern`` testbench gives over
+its alternating phase, in which the address also changes.
 
-The data file of that run covers the ramp and the first 1.8 ns after it. At 21.8 ns the sum of the blocks equals the
-current of ``vddm`` to within 1 nA, which shows that the split copy wires every block. The macro is still settling
-from the ramp at that time, so the currents below are no idle figure. The pattern testbench of ``signoff run
-signoff/wisrep.toml`` at tt, on commit c766424 with the same SPICE levels and cell netlists, draws the same 352 uA
-from ``vddm`` at 21.8 ns, 418 uA at 25 ns and at most 1.2 uA from 40 ns to the first clock edge. That run passes the
-point at which the split copy stopped. The two decks differ in the nine 0 V sources, the order of the netlist and
-the length of the transient, and which of these leads to the failure was not tested.
-
-.. list-table:: Supply current by block at 21.8 ns, 1.8 ns after the ramp, tt, schematic (stopped run)
+.. list-table:: Supply charge by block, tt, schematic, commit 30e503f
    :header-rows: 1
 
    * - Block
-     - Current (uA)
-   * - column cells
-     - 336.4
-   * - replica column
-     - 14.8
+     - Write cycle (fC)
+     - Read cycle (fC)
+     - Average (uA)
+     - Idle (nA)
    * - column precharge
-     - 1.1
+     - 1186
+     - 907
+     - 52.3
+     - 64
+   * - control
+     - 987
+     - 1105
+     - 52.3
+     - 5
+   * - input registers
+     - 623
+     - 346
+     - 24.2
+     - 18
+   * - column sense amplifiers
+     - 88
+     - 810
+     - 22.5
+     - 11
+   * - replica column
+     - 553
+     - 305
+     - 21.5
+     - 2
    * - column output latches
-     - 0.4
+     - 206
+     - 627
+     - 20.8
+     - 33
    * - row decoder
-     - 0.2
-   * - control, input registers, write drivers, sense amplifiers
-     - below 0.1 each
-   * - sum of blocks
-     - 352.7
+     - 353
+     - 324
+     - 16.9
+     - 21
+   * - column cells
+     - 135
+     - 0
+     - 3.4
+     - 2
+   * - column write drivers
+     - 127
+     - 0
+     - 3.2
+     - 4
    * - macro supply
-     - 352.7
+     - 4258
+     - 4424
+     - 217.1
+     - 159
 
-A rerun of the ``supply`` testbench, on a circuit that settles from the ramp without a timestep failure, is still
-needed for the breakdown of the write and read cycles.
+The idle current of the whole macro is 0.16 uA, so no block has a static path, and none of the busy cycles shows a
+current that lasts beyond the edges that cause it. In 0.2 ns bins every block is quiet from 5 ns after the clock
+edge to the falling clock edge, apart from the replica column, whose write bank recharges through the RBL
+precharge for about 6 ns after a write.
+
+Hand estimate
+-------------
+
+The estimate counts C times 1.8 V for every node that rises once in the cycle, with gate capacitance of about
+1.9 fF per um of width at L = 0.15 um (8.5 fF/um2 and the overlaps), 4.5 fF for a bitcell access gate, drains at
+about 0.8 fF per um, 2 fF/um2 for MIM capacitors, the wire estimates of the SPICE levels, and C_BL of 30 fF per
+bitline (15 fF of bitline and 15 fF of sense amplifier latch node, within the 25 to 35 fF of the design review).
+
+.. list-table:: Hand estimate against the breakdown, tt, per cycle
+   :header-rows: 1
+
+   * - Block
+     - What is counted
+     - Estimate, write / read (fC)
+     - Measured, write / read (fC)
+   * - column precharge
+     - one bitline of 16 swung to 0 in a write; 0.15 V on 16 bitlines and one latch node of 16 discharged in a read
+     - 864 / 504
+     - 1186 / 907
+   * - control
+     - CKB (83 fF), WLEN and RWLEN (76 fF each), PREB (76 fF), CKD2 with its copy of the SAE load (64 fF), and
+       WEN (79 fF) in a write or SAE (56 fF) and STROBE (92 fF) in a read
+     - 817 / 941
+     - 987 / 1105
+   * - input registers
+     - the local clock phases of 22 registers (238 fF), and 16 data registers flipping in a write
+     - 718 / 572
+     - 623 / 346
+   * - column sense amplifiers
+     - the four enable inverters of 16 amplifiers (29 fF each) in a read
+     - 0 / 835
+     - 88 / 810
+   * - replica column
+     - RBL, seven trim units and the write bank (370 fF) falling 1.3 V in a write; RBL and four units (80 fF) in a
+       read; the bank's enable inverters
+     - 535 / 160
+     - 553 / 305
+   * - column output latches
+     - 8 DOUT loads of 14 fF and three internal nodes of 16 latches in a read; the input inverters in a write
+     - 100 / 610
+     - 206 / 627
+   * - row decoder
+     - one wordline and RWL (85 fF each) with their driver inputs
+     - 360 / 360
+     - 353 / 324
+
+Three blocks exceed the estimate, and the control exceeds the count of its lines:
+
+* The column precharge takes 37% more than the estimate in a write. The bitline that the write driver holds high
+  falls to about 1.4 V, because the NMOS pass gate only sources current below VDD - Vt while the cell pulls the
+  bitline down before it flips (16 x 30 fF x 0.4 V, about 190 fC). The precharge also turned on 230 ps before the
+  write drivers let go, and pulled against them (``doc/failures/write_enable_overlap.rst``).
+* In a read it takes 80% more. The bitline goes on falling after SAE until the wordline closes three to four gate
+  delays later. The 0.2 ns bins show 262 fC drawn after the wordline closes, where 0.15 V would take 72 fC, so the
+  discharged bitline falls about 0.55 V. The 427 fC drawn when SAE falls matches the latch node alone.
+* The output latches take 106 fC more in a write. While a bitline is held low, the sense amplifier's latch node
+  follows it through the isolation device to about 0.77 V (seen in the copy of the ``write_margin`` testbench) and
+  stays there for the 1.6 ns of the write pulse. The input inverters of every output latch then conduct, about
+  95 uA for the 16 columns.
+* The replica column takes about 145 fC more than the estimate in a read. That part was not broken down further.
+* The control takes about 170 fC more than its lines, which is what the 40 or so internal nodes of its delay
+  chains take at about 2.5 fF each.
+
+The registers, the sense amplifiers and the row decoder are within their estimates. The design review's figure of 71 uA counted the bitlines, RBL, the write
+bank, the dummy load of the RWL advance and the register clocks. It left out the enable lines that the control
+drives across the columns (about 45 uA), the enable inverters of the sense amplifiers (about 20 uA), the output
+latches with their DOUT loads (about 20 uA), the wordlines (about 17 uA) and the registers' data and local clocks
+(about 14 uA). These, and the 20 uA by which the precharge exceeds its estimate, account for the difference.

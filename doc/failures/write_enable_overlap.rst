@@ -4,8 +4,8 @@ Write drivers still on when the precharge returns
 Seen in a copy of the ``write_margin`` testbench at tt (1.8 V, 25 C, code 4) with the column precharge on its own 0 V
 source, on the schematic of commit 30e503f: PREB fell at 4.81 ns and WEN only at 5.04 ns, so for about 230 ps the
 precharge PMOS devices pulled the written bitline up against the write driver. The precharge supplied 160 uA during
-that time and 74 fC for the whole write, of which about 16 fC went straight to ground. In the macro that is about 260
-fC a write cycle, or 6 uA of the ``supply_current`` row.
+that time and 74 fC for the whole write, of which about 16 fC went straight to ground. In the macro that is about
+260 fC a write cycle, or 6 uA of the ``supply_current`` row.
 
 Cause
 -----
@@ -15,7 +15,7 @@ slowest edge of the pair.
 Fix
 ---
 WEN is now PREB and WR and H3. H3 is the third of the five long-channel stages that hold the precharge off past the
-wordline fall, two stages ahead of H5, which ends the precharge gate. WEN falls at 4.69 ns, before the wordline (4.86
-ns) and PREB (4.85 ns), and the precharge charge per write dropped to 58 fC per column in the same copy of the
+wordline fall, two stages ahead of H5, which ends the precharge gate. WEN falls at 4.69 ns, before the wordline
+(4.86 ns) and PREB (4.85 ns), and the precharge charge per write dropped to 58 fC per column in the same copy of the
 testbench. The start of WEN is unchanged, so the write drivers still turn on when the precharge turns off.
 ``write_margin`` at tt gives a write pulse ratio of 2.64, as before the change.

@@ -36,7 +36,11 @@ Figures from `signoff run signoff/wisrep.toml` in the CI run on a clean clone of
 the core is drawn and passes DRC and LVS in its own configurations, but the macro configuration does not take it
 yet (see `signoff/pending`). One change came after that run: the write bank's switch, keeper and their drivers were
 widened to mend `write_pulse`, which the run missed at sf (1.93), and that change was checked with the
-`write_margin` bench alone.
+`write_margin` bench alone. A second change ends the write enable before the precharge returns
+(`doc/failures/write_enable_overlap.rst`). It was checked on commit 4f32ce5 with `signoff sim` of `pattern`,
+`replica`, `snm` and `write_trip` at tt and of `write_margin` at all five corners. In that pattern run at tt the
+supply current was 206 uA, the read access 2.63 ns, the differential at SAE 117 to 133 mV, the wordline during the
+ramp 81.8 mV, and no bit was read wrong.
 
 | Row | Limit | Worst | Where | Other corners | Status |
 |---|---|---|---|---|---|
@@ -45,7 +49,7 @@ widened to mend `write_pulse`, which the run missed at sf (1.93), and that chang
 | Read access, CLK to DOUT (`read_access`) | at most 5 ns | 3.76 ns | ss | 2.09 to 3.22 ns | met |
 | Read access, stretch (`read_access_stretch`) | at most 3.5 ns | 3.76 ns | ss | | missed, stretch |
 | Differential at SAE, default code (`dv_default`) | 80 to 250 mV | 88.2 mV | fs | 93.9 to 131.0 mV | met |
-| Supply current, 50 MHz (`supply_current`) | at most 150 uA | 210 uA | tt | | not met |
+| Supply current, 50 MHz (`supply_current`) | at most 150 uA | 210 uA | tt | | not met; 206 uA after the second change, `pattern` at tt alone |
 | Read SNM (`read_snm`) | at least 150 mV | 402 mV | sf | up to 505 mV | met |
 | Read SNM, worst of 50 mismatch samples, 1.62 V, 85 C (`read_snm_mismatch`) | at least 90 mV | 396 mV | tt | | met |
 | Write trip (`write_trip`) | at least 0.35 V | 0.562 V | fs | up to 0.708 V | met |
@@ -90,7 +94,7 @@ PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff r
 | `make layout-core` | draws the core in Magic, extracts it and simulates it in place at tt |
 | `make step-check` | the first 40 pattern cycles at trtol=1 and 1 ns steps against a 20 ps reference (`STEP_CORNER`) |
 | `make trim-threshold` | the trim bench on copies with the latch threshold of bit 15 shifted (`TRIM_CASES`) |
-| `make supply-breakdown` | the supply charge of each block over writes and reads at tt |
+| `make supply-breakdown` | the supply charge of each block over writes and reads, and its idle current, at tt |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (`tools/crossings.toml`) |
 
 ## Layout of the sources
