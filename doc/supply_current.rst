@@ -87,6 +87,13 @@ of commit adc85c0. The sum of the blocks equals the current of ``vddm`` to 0.1 f
 bit error. The average over the busy cycles, 217 uA, is close to the 210 uA that the ``pattern`` testbench gives over
 its alternating phase, in which the address also changes.
 
+An earlier run of this testbench, on commit 12cc838 with the replica wire estimate moved to the macro level in the
+work tree, stopped at 21.8 ns with "timestep too small" at ``xdut.xcol1.xsense.saei``. That tree still had the
+wordline driver of 8.4/4.2 um, which lifts every wordline by 106 to 134 mV during the ramp
+(``doc/failures/power_up_wordline.rst``), so it was not the circuit of the pattern run on commit c766424 that it
+was compared with. On commit 30e503f, with the 4.2/2.1 driver, the same testbench runs through all eleven cycles.
+The stop was not run again on the older circuit, so its exact cause is not known.
+
 .. list-table:: Supply charge by block, tt, schematic, commit 30e503f
    :header-rows: 1
 
@@ -214,8 +221,9 @@ Three blocks exceed the estimate, and the control exceeds the count of its lines
 * The control takes about 170 fC more than its lines, which is what the 40 or so internal nodes of its delay
   chains take at about 2.5 fF each.
 
-The registers, the sense amplifiers and the row decoder are within their estimates. The design review's figure of 71 uA counted the bitlines, RBL, the write
-bank, the dummy load of the RWL advance and the register clocks. It left out the enable lines that the control
-drives across the columns (about 45 uA), the enable inverters of the sense amplifiers (about 20 uA), the output
-latches with their DOUT loads (about 20 uA), the wordlines (about 17 uA) and the registers' data and local clocks
-(about 14 uA). These, and the 20 uA by which the precharge exceeds its estimate, account for the difference.
+The registers, the sense amplifiers and the row decoder are within their estimates. The design review's figure of
+71 uA counted the bitlines, RBL, the write bank, the dummy load of the RWL advance and the register clocks. It left
+out the enable lines that the control drives across the columns (about 45 uA), the enable inverters of the sense
+amplifiers (about 20 uA), the output latches with their DOUT loads (about 20 uA), the wordlines (about 17 uA) and the
+registers' data and local clocks (about 14 uA). These, and the 20 uA by which the precharge exceeds its estimate,
+account for the difference.
