@@ -90,9 +90,12 @@ its alternating phase, in which the address also changes.
 An earlier run of this testbench, on commit 12cc838 with the replica wire estimate moved to the macro level in the
 work tree, stopped at 21.8 ns with "timestep too small" at ``xdut.xcol1.xsense.saei``. That tree still had the
 wordline driver of 8.4/4.2 um, which lifts every wordline by 106 to 134 mV during the ramp
-(``doc/failures/power_up_wordline.rst``), so it was not the circuit of the pattern run on commit c766424 that it
-was compared with. On commit 30e503f, with the 4.2/2.1 driver, the same testbench runs through all eleven cycles.
-The stop was not run again on the older circuit, so its exact cause is not known.
+(``doc/failures/power_up_wordline.rst``), so it was not the circuit of the pattern run on commit c766424 that it was
+compared with. On commit 30e503f, with the 4.2/2.1 driver, the same testbench ran through all eleven cycles. On commit
+4f32ce5, which changes only the write enable gate in the control, it stopped again, at 21.7 ns with "timestep too
+small" at ``xdut.xcol2.xsense.saei``, after 35 minutes of CPU time where the run on commit 30e503f took under 10. The
+``pattern`` testbench runs through on commit 4f32ce5, so the stop comes with the split copy and its 0 V sources rather
+than with one version of the circuit. Its cause is not found, and no breakdown exists yet for commit 4f32ce5.
 
 .. list-table:: Supply charge by block, tt, schematic, commit 30e503f
    :header-rows: 1

@@ -4,8 +4,8 @@ Write drivers still on when the precharge returns
 Seen in a copy of the ``write_margin`` testbench at tt (1.8 V, 25 C, code 4) with the column precharge on its own 0 V
 source, on the schematic of commit 30e503f: PREB fell at 4.81 ns and WEN only at 5.04 ns, so for about 230 ps the
 precharge PMOS devices pulled the written bitline up against the write driver. The precharge supplied 160 uA during
-that time and 74 fC for the whole write, of which about 16 fC went straight to ground. In the macro that is about
-260 fC a write cycle, or 6 uA of the ``supply_current`` row.
+that time and 74 fC for the whole write, of which about 16 fC went straight to ground. Scaled to the 16
+columns of the macro, that is about 260 fC a write cycle, or 6 uA of the ``supply_current`` row.
 
 Cause
 -----
