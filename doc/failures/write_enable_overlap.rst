@@ -19,3 +19,7 @@ wordline fall, two stages ahead of H5, which ends the precharge gate. WEN falls 
 (4.86 ns) and PREB (4.85 ns), and the precharge charge per write dropped to 58 fC per column in the same copy of the
 testbench. The start of WEN is unchanged, so the write drivers still turn on when the precharge turns off.
 ``write_margin`` at tt gives a write pulse ratio of 2.64, as before the change.
+
+The ``replica`` testbench at tt also gave steadier reads after a write. Before the change the read after a write
+differed from the read after a read by 19 to 29 mV at codes 2, 3, 5 and 6 (104.0 against 83.3 mV at code 2), and
+after it by at most 7 mV at every code. That change was seen and not explained further.
