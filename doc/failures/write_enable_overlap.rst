@@ -21,5 +21,5 @@ testbench. The start of WEN is unchanged, so the write drivers still turn on whe
 ``write_margin`` at tt gives a write pulse ratio of 2.64, as before the change.
 
 The ``replica`` testbench at tt also gave steadier reads after a write. Before the change the read after a write
-differed from the read after a read by 19 to 29 mV at codes 2, 3, 5 and 6 (104.0 against 83.3 mV at code 2), and
-after it by at most 7 mV at every code. That change was seen and not explained further.
+differed from the read after a read by 21 to 29 mV at codes 2, 3, 5 and 6 (104.0 against 83.3 mV at code 2), and
+after it by at most 8 mV at every code. That change was seen and not explained further.
