@@ -40,7 +40,6 @@ set bank_mim_w 10.88
 set bank_mim_l 10.88
 
 set pre_w 0.75
-set pre_eq_w 0.42
 set pre_l 0.15
 set trip_n_w 0.84
 set trip_p_w 0.84
@@ -566,19 +565,20 @@ proc load_unit {name front front_p front_n inv_p inv_n switch keeper l mim_w mim
     return [list $width $height]
 }
 
-# replica bitline precharge and trip gate
+# replica bitline precharge and trip gate, with no equalizer because Magic gives a device whose drain and source
+# are one net the whole diffusion of that net a second time
 proc periphery {} {
-    global pre_w pre_eq_w pre_l trip_n_w trip_p_w trip_l
+    global pre_w pre_l trip_n_w trip_p_w trip_l
     cellname create replica_periphery
     load replica_periphery
 
     set columns {rbl 0.4 preb 1.0 trip 1.6 vdd 2.2 vss 2.8}
     dict for {net x} $columns {set column($net) $x}
     set x0 3.3
-    set p_devices [list [list mpbl $pre_w $pre_l] [list mpblb $pre_w $pre_l] [list meq $pre_eq_w $pre_l] \
+    set p_devices [list [list mpbl $pre_w $pre_l] [list mpblb $pre_w $pre_l] \
         [list mpa $trip_p_w $trip_l] [list mpb $trip_p_w $trip_l]]
     set skip 0
-    foreach entry [lrange $p_devices 0 2] {
+    foreach entry [lrange $p_devices 0 1] {
         lassign $entry inst w l
         lassign [half_size [device pfet $w $l]] half_w
         set skip [expr {$skip + 2 * $half_w + $::ring_gap}]
@@ -594,14 +594,12 @@ proc periphery {} {
     p_rail $p_rail 0 $width
     n_rail $n_rail 0 $width
 
-    # precharge and equalizer, both bitline sides on RBL
+    # precharge, both devices on RBL
     connect mpbl.a $::track(p.rbl)
     connect mpbl.b $p_rail
     connect mpblb.a $p_rail
     connect mpblb.b $::track(p.rbl)
-    connect meq.a $::track(p.rbl)
-    connect meq.b $::track(p.rbl)
-    foreach inst {mpbl mpblb meq} {connect $inst.g $::track(g.preb)}
+    foreach inst {mpbl mpblb} {connect $inst.g $::track(g.preb)}
 
     # trip nand with both inputs on RBL
     connect mpa.a $p_rail
@@ -614,9 +612,9 @@ proc periphery {} {
     connect mnb.b $n_rail
     foreach inst {mpa mpb mna mnb} {connect $inst.g $::track(g.rbl)}
 
-    hwire m1 $::track(p.rbl) $column(rbl) [lindex $::term(meq.b) 0]
+    hwire m1 $::track(p.rbl) $column(rbl) [lindex $::term(mpblb.b) 0]
     hwire m1 $::track(g.rbl) $column(rbl) [lindex $::term(mpb.g) 0]
-    hwire m1 $::track(g.preb) $column(preb) [lindex $::term(meq.g) 0]
+    hwire m1 $::track(g.preb) $column(preb) [lindex $::term(mpblb.g) 0]
     hwire m1 $::track(p.trip) $column(trip) [lindex $::term(mpb.a) 0]
     hwire m1 $::track(n.trip) $column(trip) [lindex $::term(mna.a) 0]
     hwire m1 $::track(n.x) [lindex $::term(mna.b) 0] [lindex $::term(mnb.a) 0]
@@ -690,7 +688,7 @@ proc replica_column {} {
     dict for {net x} $::periphery_columns {
         set x [expr {$periphery_x + $x}]
         set periphery($net) $x
-        vwire m2 $x $periphery_h [expr {$strap(vss) + 0.3}]
+        vwire m2 $x $periphery_h [expr {$net eq "rbl" ? $strap(rbl) : $strap(vss) + 0.3}]
     }
     foreach net {rbl vdd vss} {via2 $periphery($net) $strap($net)}
 
@@ -703,16 +701,16 @@ proc replica_column {} {
     }
     for {set k 0} {$k < $bank_units} {incr k} {lappend rows [list $bank_cell vss $bank_h $bank_tracks]}
 
-    # RBL takes the bus nearest the loads, with a wider space to keep its coupling down
+    # each load reaches the RBL column of the replica cells on metal 3, which crosses the other buses only, because
+    # an RBL bus beside them doubled the wire
     set bus_x [expr {max($bit_w, $dummy_w) + 1.0}]
-    foreach net {we vdd vss trim0 trim1 trim2} {
+    foreach net {trim0 trim1 trim2 we vdd vss} {
         set bus($net) $bus_x
         set bus_x [expr {$bus_x + 0.6}]
     }
-    set bus(rbl) [expr {$bus_x + 0.4}]
-    set row_x [expr {$bus(rbl) + 0.6}]
+    set drop_x [expr {$bus(vss) + 0.5}]
+    set row_x [expr {$drop_x + 0.5}]
     set y $y0
-    set top $y0
     set row_number 0
     foreach row $rows {
         lassign $row cellname trim height tracks
@@ -720,17 +718,26 @@ proc replica_column {} {
         foreach {net offset} $tracks {
             set target [expr {$net eq "trim" ? $trim : $net}]
             set track_y [expr {$y + $offset}]
+            if {$net eq "rbl"} {
+                hwire m1 $track_y $drop_x [expr {$row_x + 0.3}]
+                via1 $drop_x $track_y
+                via2 $drop_x $track_y
+                via2 $column(rbl) $track_y
+                hwire m3 $track_y $column(rbl) $drop_x 0.15
+                continue
+            }
             extend $net $track_y $bus($target) [expr {$row_x + 0.3}]
             via1 $bus($target) $track_y
-            set top [expr {max($top, $track_y)}]
+            set top($target) $track_y
         }
         set y [expr {$y + $height + 0.4}]
         incr row_number
     }
-    foreach net {rbl we vdd vss trim0 trim1 trim2} {vwire m2 $bus($net) [expr {$band + 0.3}] $top}
-    foreach net {rbl vdd vss} {via2 $bus($net) $strap($net)}
+    foreach net {we vdd vss trim0 trim1 trim2} {vwire m2 $bus($net) [expr {$band + 0.3}] $top($net)}
+    foreach net {vdd vss} {via2 $bus($net) $strap($net)}
 
     # straps
+    set bus(rbl) $column(rbl)
     foreach net {rbl vdd vss} {
         set ends [lsort -real [list $column($net) $periphery($net) $bus($net)]]
         hwire m3 $strap($net) [lindex $ends 0] [lindex $ends end] 0.2

@@ -31,7 +31,7 @@ xt2d RBL TRIM2 WE VDD VSS trim_load
 xwb RBL WE VDD VSS write_bank
 
 * precharge, and a nand2 with tied inputs as the trip inverter: its high threshold shortens the replica swing
-xpre RBL RBL RBLPREB VDD precharge
+xpre RBL RBLPREB VDD replica_precharge
 xtrip RBL RBL TRIP VDD VSS nand2
 
 .ends replica_column
