@@ -26,8 +26,8 @@ set unit_inv_n_w 0.42
 set unit_switch_w 0.84
 set unit_keeper_w 0.42
 set unit_l 0.15
-set unit_mim_w 2.6
-set unit_mim_l 2.6
+set unit_mim_w 1.6
+set unit_mim_l 1.6
 
 set bank_front_p_w 2.52
 set bank_front_n_w 1.26

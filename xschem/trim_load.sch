@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 1740 200 0 0 {name=l30 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 1780 170 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1780 200 0 1 {name=l32 sig_type=std_logic lab=VDD}
 T {keeps an idle unit at VDD, so joining RBL shares no charge} 1820 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CU W=2.6 L=2.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CU W=1.6 L=1.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 370 0 1 {name=l33 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 200 430 0 1 {name=l34 sig_type=std_logic lab=VSS}
 T {unit load, about 20 mV of differential a code} 260 440 0 0 0.2 0.2 {}
