@@ -1,7 +1,6 @@
 replica timing and differential at every trim code
 .include spice/column.spice
 .include spice/row_decoder.spice
-.include spice/replica_column.spice
 
 .param code=4
 .param t0={vdd*(code-2*floor(code/2))}
@@ -57,7 +56,6 @@ cckb ckb 0 20f
 xctl clk en wr trip ckb preb wen wlen rwlen rblpreb sae strobe vdd 0 control
 xdec vdd 0 vdd 0 vdd 0 vdd 0 wlen rwlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 row_decoder
 xrep rbl rwl trim0 trim1 trim2 wr rblpreb trip vdd 0 replica_column
-crbl rbl 0 10f
 xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 preb wen d sae strobe dout vdd 0 column
 
 * the other 15 columns: cells on wordline 15, sense amplifiers on SAE, output latches on STROBE

@@ -1,7 +1,6 @@
 write pulse against the far cell's flip
 .include spice/column.spice
 .include spice/row_decoder.spice
-.include spice/replica_column.spice
 
 .param code=4
 .param t0={vdd*(code-2*floor(code/2))}
@@ -32,7 +31,6 @@ xbt2 t2s 0 0 vio vio trim2 sky130_fd_sc_hd__buf_2
 xctl clk en wr trip ckb preb wen wlen rwlen rblpreb sae strobe vdd 0 control
 xdec vdd 0 vdd 0 vdd 0 vdd 0 wlen rwlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 row_decoder
 xrep rbl rwl trim0 trim1 trim2 wr rblpreb trip vdd 0 replica_column
-crbl rbl 0 10f
 xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 preb wen d sae strobe dout vdd 0 column
 * the other 15 columns as loads on the shared lines and on wordline 15
 xwl15load0 vdd vdd wl15 vdd 0 bitcell
@@ -57,8 +55,8 @@ cstrobe strobe 0 30f
 xload dout 0 0 vio vio doutb sky130_fd_sc_hd__inv_1
 cload dout 0 10f
 
-* every trim unit and write bank unit starts discharged, as after a long run of reads
-.ic v(xrep.xt0.x)=0 v(xrep.xt1a.x)=0 v(xrep.xt1b.x)=0 v(xrep.xt2a.x)=0 v(xrep.xt2b.x)=0 v(xrep.xt2c.x)=0 v(xrep.xt2d.x)=0
+* the write bank starts discharged, as after a long run of reads; the trim units are left to their keepers
+* because the extraction cannot name the X nets of interchangeable units
 .ic v(xrep.xwb.x)=0
 * far cell of the critical column holds 1, so the first write flips it
 .ic v(xcol.xcell15.q)={vdd} v(xcol.xcell15.qb)=0

@@ -99,8 +99,6 @@ cwl12 WL12 VSS 8f
 cwl13 WL13 VSS 8f
 cwl14 WL14 VSS 8f
 cwl15 WL15 VSS 8f
-* replica wordline runs up the replica column, about 60 um
-crwl RWL VSS 8f
 * enable wire along the 16 rows
 cwlen WLEN VSS 10f
 crwlen RWLEN VSS 10f

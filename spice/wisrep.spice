@@ -27,8 +27,6 @@ xregd15 DIN15 CKB D15 D15N VDD VSS dff
 
 xdec A0 A0N A1 A1N A2 A2N A3 A3N WLEN RWLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDD VSS row_decoder
 xrep RBL RWL TRIM0 TRIM1 TRIM2 WR RBLPREB TRIP VDD VSS replica_column
-* replica bitline wire, estimated as a bitline's while the replica column is simulated from its schematic
-crbl RBL VSS 10f
 
 * columns, bit 15 farthest from the row decoder
 xcol0 BL0 BLB0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB WEN D0 SAE STROBE DOUT0 VDD VSS column

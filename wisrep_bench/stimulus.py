@@ -7,7 +7,6 @@ ROOT = Path(__file__).resolve().parents[1]
 MACRO_LEVELS = [
     "spice/column.spice",
     "spice/row_decoder.spice",
-    "spice/replica_column.spice",
     "spice/wisrep.spice",
 ]
 
