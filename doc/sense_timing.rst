@@ -5,10 +5,10 @@ A read is timed by the replica bitline. RWL rises from CKD through the same gate
 replica cells discharge RBL, whose load is the replica column and the trim units selected by TRIM. When RBL
 crosses the threshold of the trip gate, the trip latch sets, SAE rises and the wordline enable falls. The
 wordline itself leads from CKD2, which follows CKD through a copy of the chain from the trip gate to SAE: a nand2
-with tied inputs, the two latch NOR gates, two inverters, a long-channel pair (0.84/0.30 and 0.42/0.30), the
-nand3 and the SAE driver, loading CKD2 with the input gates of 16 sense amplifiers and a MIM capacitor for the SAE
-wire. The copy cancels the trip-to-SAE delay, so the window from the wordline to SAE is the replica's discharge
-time less the delay of the long-channel pair, and the differential at SAE is
+with tied inputs, the two latch NOR gates, two inverters, a long-channel pair (0.84/0.30 and 0.42/0.30) loaded by
+a 3.4 um MIM capacitor, the nand3 and the SAE driver, loading CKD2 with the input gates of 16 sense amplifiers and
+a MIM capacitor for the SAE wire. The copy cancels the trip-to-SAE delay, so the window from the wordline to SAE
+is the replica's discharge time less the delay of the loaded pair, and the differential at SAE is
 
     dv = I_cell * (t_replica(code) - t_pair + t_error) / C_BL
 
@@ -115,6 +115,72 @@ The differential of the same runs at every code, read of 0 after a read, in mV:
 
 A read after a write gives up to 16 mV more at tt and sf, and up to 5 mV more at the other corners, because the
 registered write enable still settles on the trim units when the RBL precharge turns off.
+
+Window terms with the extracted core
+------------------------------------
+
+The drawn replica column puts 47 fF of wiring on RBL and 77 fF on RWL, against the estimates of 10 and 8 fF that
+the tables above used, so its discharge takes about 120 ps longer at tt and 170 ps longer at ss. The trim units
+were reduced to 1.6 um MIM capacitors, which keeps the step of about 12 ps a code, and the long-channel pair of the
+advance drives a 3.4 um MIM capacitor, whose delay grows at ss as the slower RWL and RBL do. Figures from
+``signoff sim signoff/wisrep.toml replica --corner CORNER --out build/replica_CORNER`` on the extracted replica
+column and sense amplifier, on commit b04de8c. Only tt and ss were run. The terms
+are those defined above, at code 4 in the read of 0 that follows a read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RWL to RBL (ps)
+     - Advance (ps)
+     - RBL to SAE (ps)
+     - Advance error (ps)
+     - Window (ps)
+     - Slew (mV/ps)
+     - dv, code 4 (mV)
+   * - tt, 1.8 V, 25 C
+     - 315
+     - 675
+     - 580
+     - 95
+     - 220
+     - 0.56
+     - 123
+   * - ss, 1.62 V, -40 C
+     - 404
+     - 995
+     - 881
+     - 114
+     - 290
+     - 0.50
+     - 147
+
+The differential of the same runs, read of 0 after a read, in mV, and the range over the four reads at code 4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 1
+     - Code 4
+     - Code 7
+     - Code 4, all reads
+   * - tt
+     - 78
+     - 88
+     - 123
+     - 160
+     - 108 to 128
+   * - ss
+     - 108
+     - 117
+     - 147
+     - 177
+     - 130 to 149
+
+A read of 1 gives 10 to 16 mV less than a read of 0 in these runs. Far WL at SAE at code 0 is 92.9 % of VDD at tt
+and 95.5 % at ss.
 
 Replica bench against the pattern
 ---------------------------------

@@ -60,4 +60,4 @@ T {keeps an idle unit at VDD, so joining RBL shares no charge} 1820 240 0 0 0.2 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CU W=1.6 L=1.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 370 0 1 {name=l33 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 200 430 0 1 {name=l34 sig_type=std_logic lab=VSS}
-T {unit load, about 20 mV of differential a code} 260 440 0 0 0.2 0.2 {}
+T {unit load, about 12 mV of differential a code with the extracted replica bitline} 260 440 0 0 0.2 0.2 {}
