@@ -55,7 +55,7 @@ cstrobe strobe 0 30f
 xload dout 0 0 vio vio doutb sky130_fd_sc_hd__inv_1
 cload dout 0 10f
 
-* the write bank starts discharged, as after a long run of reads; the trim units are left to their keepers
+* the write bank starts discharged, as after a long run of reads, and the trim units are left to their keepers
 * because the extraction cannot name the X nets of interchangeable units
 .ic v(xrep.xwb.x)=0
 * far cell of the critical column holds 1, so the first write flips it

@@ -30,7 +30,7 @@ xt2d RBL TRIM2 WE VDD VSS trim_load
 * write bank, joined by the registered write enable alone
 xwb RBL WE VDD VSS write_bank
 
-* precharge, and a nand2 with tied inputs as the trip inverter: its high threshold shortens the replica swing
+* precharge, and a nand2 with tied inputs as the trip inverter, whose high threshold shortens the replica swing
 xpre RBL RBLPREB VDD replica_precharge
 xtrip RBL RBL TRIP VDD VSS nand2
 

@@ -32,11 +32,11 @@ is simulated on transistors in ngspice 45 with the kit's nfet_01v8 and pfet_01v8
 ## Results
 
 Figures from `signoff run signoff/wisrep.toml` in the CI run on a clean clone of commit c766424 (`env HOME= bash
-.ci/run`), all on the schematic with estimated wire loads. No figure of `wisrep.toml` comes from an extracted layout:
-the core is drawn and passes DRC and LVS in its own configurations, but the macro configuration does not take it
-yet (see `signoff/pending`). One change came after that run: the write bank's switch, keeper and their drivers were
-widened to mend `write_pulse`, which the run missed at sf (1.93), and that change was checked with the
-`write_margin` bench alone.
+.ci/run`), all on the schematic with estimated wire loads. Two changes came after that run. The write bank's
+switch, keeper and their drivers were widened to mend `write_pulse`, which the run missed at sf (1.93), and that
+change was checked with the `write_margin` bench alone. Then the macro configuration took the drawn core from its
+extraction, with the trim units and the RWL advance resized for it, and no whole CI run has been made since. The
+benches that were run on that state are listed under "With the extracted core" below.
 
 | Row | Limit | Worst | Where | Other corners | Status |
 |---|---|---|---|---|---|
@@ -63,10 +63,36 @@ yet, are listed in `signoff/pending` with their reasons.
 
 The drawn core, from `signoff run` on `signoff/sense_amp.toml` and `signoff/replica_column.toml` in the same CI run
 on the extracted layout, passes DRC and LVS. The sense amplifier is 378.9 um2 and resolves a 20 mV step the right
-way at every corner (`resolve_20mv`). The replica column is 6864 um2 and RWL to TRIP at code 4 is
+way at every corner (`resolve_20mv`). The replica column was then 6864 um2 and RWL to TRIP at code 4 was
 0.39 to 0.59 ns (`discharge_code4`, at most 1.0 ns). The planted layout fault (a trim unit's MIM plate left open)
 is caught by LVS. The macro has no feedback amplifier and no self-biased block, so no stability or start-up rows
 apply.
+
+### With the extracted core
+
+`signoff/wisrep.toml` simulates the replica column and the sense amplifier from the netlists that `signoff extract`
+writes from the drawn core, and every other block from its schematic. The replica bitline carries 47 fF of wiring
+and the replica wordline 77 fF, against the estimates of 10 and 8 fF that were removed, so the trim unit MIM is
+1.6 um and the long-channel pair of the RWL advance drives a 3.4 um MIM (`doc/failures/extracted_replica_bitline.rst`,
+`doc/sense_timing.rst`). The figures below come from single benches on commit b04de8c, each run with `signoff sim
+signoff/wisrep.toml BENCH --corner CORNER --out build/NAME`, and the two configurations of the core run whole with
+`signoff run`. The commits after b04de8c change documents only.
+
+| Bench | Corner | Figures | Status |
+|---|---|---|---|
+| pattern | tt | 0 bits wrong, access 3.13 ns (CLK to WL 2.16 ns, WL to SAE 0.22 ns, SAE to DOUT 0.74 ns), dv at SAE 111 to 139 mV, supply current 264 uA, wordline in the ramp 85.2 mV | met, except supply current |
+| pattern | ss | 0 bits wrong, access 4.57 ns (CLK to WL 3.18 ns, WL to SAE 0.27 ns, SAE to DOUT 1.12 ns), dv at SAE 91 to 112 mV, supply current 220 uA, wordline in the ramp 96.8 mV | met, except the stretch access and supply current |
+| replica | tt | dv at code 4 108 to 128 mV, at code 0 66 to 79 mV, far WL at SAE 92.9 % | met |
+| replica | ss | dv at code 4 130 to 149 mV, at code 0 91 to 108 mV, far WL at SAE 95.5 % | met |
+| offset, 50 samples | tt | offset sigma 7.61 mV | met |
+| write_margin | all five | write pulse 2.26 (ff) to 3.07 (ss) times the flip time | met |
+| `signoff run signoff/replica_column.toml` | all five | RWL to TRIP at code 4 0.338 (ff) to 0.521 ns (ss), 6769 um2, DRC and LVS clean, layout fault caught | SIGNOFF PASS |
+| `signoff run signoff/sense_amp.toml` | all five | 20 mV resolved to 99.96 % at the worst corner, 378.9 um2, DRC and LVS clean | SIGNOFF PASS |
+
+The loaded pair lengthens CLK to WL, so read access at ss went from 3.76 to 4.57 ns against the limit of 5.0 ns.
+The pattern at sf and fs, the replica bench at sf and fs, the trim bench (`dv_trimmed`) and the crossings have not
+been run with the extracted core. The supply current at tt rose from 210 to 264 uA with it, which has not
+been broken down by block.
 
 ## Use
 
