@@ -124,7 +124,7 @@ the tables above used, so its discharge takes about 120 ps longer at tt and 170 
 were reduced to 1.6 um MIM capacitors, which keeps the step of about 12 ps a code, and the long-channel pair of the
 advance drives a 3.4 um MIM capacitor, whose delay grows at ss as the slower RWL and RBL do. Figures from
 ``signoff sim signoff/wisrep.toml replica --corner CORNER --out build/replica_CORNER`` on the extracted replica
-column and sense amplifier, on commit b04de8c. Only tt and ss were run. The terms
+column and sense amplifier, on commit b04de8c. Only tt, ss and ff were run. The terms
 are those defined above, at code 4 in the read of 0 that follows a read.
 
 .. list-table::
@@ -154,6 +154,14 @@ are those defined above, at code 4 in the read of 0 that follows a read.
      - 290
      - 0.50
      - 147
+   * - ff, 1.98 V, 85 C
+     - 265
+     - 487
+     - 433
+     - 54
+     - 211
+     - 0.76
+     - 161
 
 The differential of the same runs, read of 0 after a read, in mV, and the range over the four reads at code 4:
 
@@ -178,9 +186,15 @@ The differential of the same runs, read of 0 after a read, in mV, and the range 
      - 147
      - 177
      - 130 to 149
+   * - ff
+     - 110
+     - 123
+     - 161
+     - 201
+     - 144 to 167
 
-A read of 1 gives 10 to 16 mV less than a read of 0 in these runs. Far WL at SAE at code 0 is 92.9 % of VDD at tt
-and 95.5 % at ss.
+A read of 1 gives 10 to 16 mV less than a read of 0 in these runs. Far WL at SAE at code 0 is 92.9 % of VDD at tt,
+95.5 % at ss and 95.1 % at ff.
 
 Replica bench against the pattern
 ---------------------------------

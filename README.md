@@ -76,7 +76,7 @@ and the replica wordline 77 fF, against the estimates of 10 and 8 fF that were r
 1.6 um and the long-channel pair of the RWL advance drives a 3.4 um MIM (`doc/failures/extracted_replica_bitline.rst`,
 `doc/sense_timing.rst`). The figures below come from single benches on commit b04de8c, each run with `signoff sim
 signoff/wisrep.toml BENCH --corner CORNER --out build/NAME`, and the two configurations of the core run whole with
-`signoff run`. The commits after b04de8c change documents only.
+`signoff run`. The commits after b04de8c change documents and comments only.
 
 | Bench | Corner | Figures | Status |
 |---|---|---|---|
@@ -84,6 +84,7 @@ signoff/wisrep.toml BENCH --corner CORNER --out build/NAME`, and the two configu
 | pattern | ss | 0 bits wrong, access 4.57 ns (CLK to WL 3.18 ns, WL to SAE 0.27 ns, SAE to DOUT 1.12 ns), dv at SAE 91 to 112 mV, supply current 220 uA, wordline in the ramp 96.8 mV | met, except the stretch access and supply current |
 | replica | tt | dv at code 4 108 to 128 mV, at code 0 66 to 79 mV, far WL at SAE 92.9 % | met |
 | replica | ss | dv at code 4 130 to 149 mV, at code 0 91 to 108 mV, far WL at SAE 95.5 % | met |
+| replica | ff | dv at code 4 144 to 167 mV, at code 0 96 to 112 mV, far WL at SAE 95.1 % | met |
 | offset, 50 samples | tt | offset sigma 7.61 mV | met |
 | write_margin | all five | write pulse 2.26 (ff) to 3.07 (ss) times the flip time | met |
 | `signoff run signoff/replica_column.toml` | all five | RWL to TRIP at code 4 0.338 (ff) to 0.521 ns (ss), 6769 um2, DRC and LVS clean, layout fault caught | SIGNOFF PASS |
