@@ -27,7 +27,7 @@ build/netlist/%.spice: xschem/%.sch
 benches/pattern.sp: wisrep_bench/pattern.py wisrep_bench/stimulus.py
 	$(PYTHON) -m wisrep_bench.pattern > $@
 
-sim-pattern: deps netlist
+sim-pattern: deps netlist $(LAYOUT_CORE)
 	signoff sim signoff/wisrep.toml pattern --corner tt
 
 test: deps netlist
@@ -37,15 +37,15 @@ signoff: deps netlist $(LAYOUT_CORE)
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 # a copy of the macro with two predecoder outputs exchanged must fail the pattern
-check-predecoder-swap: netlist
+check-predecoder-swap: netlist $(LAYOUT_CORE)
 	tools/predecoder_swap.sh
 
 # the pattern's first 40 cycles at trtol=1 and 1 ns steps against a 20 ps reference, one run after the other
-step-check: deps
+step-check: deps netlist $(LAYOUT_CORE)
 	$(PYTHON) -m wisrep_bench.step_control --corner $(STEP_CORNER)
 
 # trim bench on copies with the latch threshold of bit 15 shifted (TRIM_CASES=ss:mid runs one case)
-trim-threshold: netlist
+trim-threshold: netlist $(LAYOUT_CORE)
 	tools/trim_threshold.sh $(TRIM_CASES)
 
 # core layout: magic returns 0 after a script error, so it reads no console and both outputs are checked
@@ -62,9 +62,9 @@ layout-core: netlist $(LAYOUT_CORE)
 	signoff sim signoff/replica_column.toml discharge --corner tt
 
 # supply charge by block over alternating writes and reads, one whole-macro run at tt
-supply-breakdown: deps netlist
+supply-breakdown: deps netlist $(LAYOUT_CORE)
 	nice -n 10 $(PYTHON) -m wisrep_bench.supply --corner tt
 
 # each block's shortest bench at the crossings of the supply, temperature and MIM ranges, outside CI
-crossings: deps netlist
+crossings: deps netlist $(LAYOUT_CORE)
 	signoff run -j $(SIGNOFF_JOBS) tools/crossings.toml

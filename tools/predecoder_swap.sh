@@ -10,7 +10,7 @@ trap 'rm -rf "$work"' EXIT
 rsync -a --exclude build --exclude .git "$root/" "$work/"
 cd "$work"
 patch -p1 < tests/faults/predecoder_swap.patch
-make netlist
+make netlist build/layout/sense_amp.gds build/layout/replica_column.gds
 # signoff sim exits non-zero when a row fails, which is the expected outcome here
 signoff sim signoff/wisrep.toml pattern --corner tt > run.txt 2>&1 || true
 cat run.txt

@@ -53,7 +53,7 @@ run_case() {
   patch -p1 < "$patch_file"
   sed -i "s/^\.param latch_shift=.*/.param latch_shift=$shift/" spice/column.spice
   grep -qx "\.param latch_shift=$shift" spice/column.spice
-  make netlist
+  make netlist build/layout/sense_amp.gds build/layout/replica_column.gds
   check_copies
 
   # signoff sim exits non-zero when a row fails, which a rejection does

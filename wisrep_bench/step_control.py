@@ -143,8 +143,9 @@ def copy_tree(copy, out):
     print("\n".join(state), flush=True)
     subprocess.run(["rsync", "-a", "--exclude", ".git", "--exclude", "build", f"{ROOT}/", f"{copy}/"], check=True)
     with (out / "netlist.log").open("w") as log:
-        if subprocess.run(["make", "netlist"], cwd=copy, stdout=log, stderr=subprocess.STDOUT).returncode:
-            raise BenchError(f"make netlist failed in the copy; see {out / 'netlist.log'}")
+        targets = ["netlist", "build/layout/sense_amp.gds", "build/layout/replica_column.gds"]
+        if subprocess.run(["make", *targets], cwd=copy, stdout=log, stderr=subprocess.STDOUT).returncode:
+            raise BenchError(f"make of the netlists and the core layout failed in the copy; see {out / 'netlist.log'}")
 
 
 def simulate(copy, out, corner, setting):
