@@ -85,6 +85,7 @@ signoff/wisrep.toml BENCH --corner CORNER --out build/NAME`, and the two configu
 | replica | tt | dv at code 4 108 to 128 mV, at code 0 66 to 79 mV, far WL at SAE 92.9 % | met |
 | replica | ss | dv at code 4 130 to 149 mV, at code 0 91 to 108 mV, far WL at SAE 95.5 % | met |
 | replica | ff | dv at code 4 144 to 167 mV, at code 0 96 to 112 mV, far WL at SAE 95.1 % | met |
+| replica | sf | dv at code 4 115 to 147 mV, at code 0 74 to 103 mV, far WL at SAE 94.8 % | met |
 | offset, 50 samples | tt | offset sigma 7.61 mV | met |
 | write_margin | all five | write pulse 2.26 (ff) to 3.07 (ss) times the flip time | met |
 | `signoff run signoff/replica_column.toml` | all five | RWL to TRIP at code 4 0.338 (ff) to 0.521 ns (ss), 6769 um2, DRC and LVS clean, layout fault caught | SIGNOFF PASS |
