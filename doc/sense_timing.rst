@@ -124,7 +124,7 @@ the tables above used, so its discharge takes about 120 ps longer at tt and 170 
 were reduced to 1.6 um MIM capacitors, which keeps the step of about 12 ps a code, and the long-channel pair of the
 advance drives a 3.4 um MIM capacitor, whose delay grows at ss as the slower RWL and RBL do. Figures from
 ``signoff sim signoff/wisrep.toml replica --corner CORNER --out build/replica_CORNER`` on the extracted replica
-column and sense amplifier, on commit b04de8c. Only tt, ss, ff and sf were run. The terms
+column and sense amplifier, on commit b04de8c. All five corners were run. The terms
 are those defined above, at code 4 in the read of 0 that follows a read.
 
 .. list-table::
@@ -170,6 +170,14 @@ are those defined above, at code 4 in the read of 0 that follows a read.
      - 300
      - 0.43
      - 128
+   * - fs, 1.62 V, -40 C
+     - 359
+     - 793
+     - 685
+     - 108
+     - 251
+     - 0.54
+     - 136
 
 The differential of the same runs, read of 0 after a read, in mV, and the range over the four reads at code 4:
 
@@ -206,9 +214,15 @@ The differential of the same runs, read of 0 after a read, in mV, and the range 
      - 128
      - 161
      - 115 to 147
+   * - fs
+     - 96
+     - 106
+     - 136
+     - 167
+     - 121 to 143
 
 A read of 1 gives 10 to 17 mV less than a read of 0 in these runs. Far WL at SAE at code 0 is 92.9 % of VDD at tt,
-95.5 % at ss, 95.1 % at ff and 94.8 % at sf.
+95.5 % at ss, 95.1 % at ff, 94.8 % at sf and 96.6 % at fs.
 
 Replica bench against the pattern
 ---------------------------------

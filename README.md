@@ -82,18 +82,22 @@ signoff/wisrep.toml BENCH --corner CORNER --out build/NAME`, and the two configu
 |---|---|---|---|
 | pattern | tt | 0 bits wrong, access 3.13 ns (CLK to WL 2.16 ns, WL to SAE 0.22 ns, SAE to DOUT 0.74 ns), dv at SAE 111 to 139 mV, supply current 264 uA, wordline in the ramp 85.2 mV | met, except supply current |
 | pattern | ss | 0 bits wrong, access 4.57 ns (CLK to WL 3.18 ns, WL to SAE 0.27 ns, SAE to DOUT 1.12 ns), dv at SAE 91 to 112 mV, supply current 220 uA, wordline in the ramp 96.8 mV | met, except the stretch access and supply current |
+| pattern | ff | 0 bits wrong, access 2.47 ns (CLK to WL 1.68 ns, WL to SAE 0.22 ns, SAE to DOUT 0.57 ns), dv at SAE 139 to 173 mV, supply current 333 uA, wordline in the ramp 77.3 mV | met |
 | replica | tt | dv at code 4 108 to 128 mV, at code 0 66 to 79 mV, far WL at SAE 92.9 % | met |
 | replica | ss | dv at code 4 130 to 149 mV, at code 0 91 to 108 mV, far WL at SAE 95.5 % | met |
 | replica | ff | dv at code 4 144 to 167 mV, at code 0 96 to 112 mV, far WL at SAE 95.1 % | met |
 | replica | sf | dv at code 4 115 to 147 mV, at code 0 74 to 103 mV, far WL at SAE 94.8 % | met |
+| replica | fs | dv at code 4 121 to 143 mV, at code 0 83 to 98 mV, far WL at SAE 96.6 % | met |
 | offset, 50 samples | tt | offset sigma 7.61 mV | met |
 | write_margin | all five | write pulse 2.26 (ff) to 3.07 (ss) times the flip time | met |
 | `signoff run signoff/replica_column.toml` | all five | RWL to TRIP at code 4 0.338 (ff) to 0.521 ns (ss), 6769 um2, DRC and LVS clean, layout fault caught | SIGNOFF PASS |
 | `signoff run signoff/sense_amp.toml` | all five | 20 mV resolved to 99.96 % at the worst corner, 378.9 um2, DRC and LVS clean | SIGNOFF PASS |
 
 The loaded pair lengthens CLK to WL, so read access at ss went from 3.76 to 4.57 ns against the limit of 5.0 ns.
-The pattern at sf and fs, the replica bench at sf and fs, the trim bench (`dv_trimmed`) and the crossings have not
-been run with the extracted core. The supply current at tt rose from 210 to 264 uA with it, which has not
+The pattern at sf and fs, the trim bench (`dv_trimmed`), the supply row's other benches and the crossings have not
+been run with the extracted core. A run of the bitcell fault alone (`signoff run signoff/wisrep.toml --only faults`)
+failed read_snm on the faulty copy as it must (74.4 mV at ss), and was stopped before its clean run of the copy
+finished. The supply current at tt rose from 210 to 264 uA with it, which has not
 been broken down by block.
 
 ## Use
