@@ -76,7 +76,7 @@ and the replica wordline 77 fF, against the estimates of 10 and 8 fF that were r
 1.6 um and the long-channel pair of the RWL advance drives a 3.4 um MIM (`doc/failures/extracted_replica_bitline.rst`,
 `doc/sense_timing.rst`). The figures below come from single benches on commit b04de8c, each run with `signoff sim
 signoff/wisrep.toml BENCH --corner CORNER --out build/NAME`, and the two configurations of the core run whole with
-`signoff run`. The commits after b04de8c change documents and comments only.
+`signoff run`. The commits after b04de8c change documents, comments and make targets only.
 
 | Bench | Corner | Figures | Status |
 |---|---|---|---|
@@ -94,7 +94,7 @@ signoff/wisrep.toml BENCH --corner CORNER --out build/NAME`, and the two configu
 | `signoff run signoff/sense_amp.toml` | all five | 20 mV resolved to 99.96 % at the worst corner, 378.9 um2, DRC and LVS clean | SIGNOFF PASS |
 
 The loaded pair lengthens CLK to WL, so read access at ss went from 3.76 to 4.57 ns against the limit of 5.0 ns.
-The pattern at sf and fs, the trim bench (`dv_trimmed`), the supply row's other benches and the crossings have not
+The pattern at sf and fs, the trim bench (`dv_trimmed`) and the crossings have not
 been run with the extracted core. A run of the bitcell fault alone (`signoff run signoff/wisrep.toml --only faults`)
 failed read_snm on the faulty copy as it must (74.4 mV at ss), and was stopped before its clean run of the copy
 finished. The supply current at tt rose from 210 to 264 uA with it, which has not
