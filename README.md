@@ -32,15 +32,11 @@ is simulated on transistors in ngspice 45 with the kit's nfet_01v8 and pfet_01v8
 ## Results
 
 Figures from `signoff run signoff/wisrep.toml` in the CI run on a clean clone of commit c766424 (`env HOME= bash
-.ci/run`), all on the schematic with estimated wire loads. No figure of `wisrep.toml` comes from an extracted layout:
-the core is drawn and passes DRC and LVS in its own configurations, but the macro configuration does not take it
-yet (see `signoff/pending`). One change came after that run: the write bank's switch, keeper and their drivers were
-widened to mend `write_pulse`, which the run missed at sf (1.93), and that change was checked with the
-`write_margin` bench alone. A second change ends the write enable before the precharge returns
-(`doc/failures/write_enable_overlap.rst`). It was checked on commit 4f32ce5 with `signoff sim` of `pattern`,
-`replica`, `snm` and `write_trip` at tt and of `write_margin` at all five corners. In that pattern run at tt the
-supply current was 206 uA, the read access 2.63 ns, the differential at SAE 117 to 133 mV, the wordline during the
-ramp 81.8 mV, and no bit was read wrong.
+.ci/run`), all on the schematic with estimated wire loads. Two changes came after that run. The write bank's
+switch, keeper and their drivers were widened to mend `write_pulse`, which the run missed at sf (1.93), and that
+change was checked with the `write_margin` bench alone. Then the macro configuration took the drawn core from its
+extraction, with the trim units and the RWL advance resized for it, and no whole CI run has been made since. The
+benches that were run on that state are listed under "With the extracted core" below.
 
 | Row | Limit | Worst | Where | Other corners | Status |
 |---|---|---|---|---|---|
@@ -67,10 +63,42 @@ yet, are listed in `signoff/pending` with their reasons.
 
 The drawn core, from `signoff run` on `signoff/sense_amp.toml` and `signoff/replica_column.toml` in the same CI run
 on the extracted layout, passes DRC and LVS. The sense amplifier is 378.9 um2 and resolves a 20 mV step the right
-way at every corner (`resolve_20mv`). The replica column is 6864 um2 and RWL to TRIP at code 4 is
+way at every corner (`resolve_20mv`). The replica column was then 6864 um2 and RWL to TRIP at code 4 was
 0.39 to 0.59 ns (`discharge_code4`, at most 1.0 ns). The planted layout fault (a trim unit's MIM plate left open)
 is caught by LVS. The macro has no feedback amplifier and no self-biased block, so no stability or start-up rows
 apply.
+
+### With the extracted core
+
+`signoff/wisrep.toml` simulates the replica column and the sense amplifier from the netlists that `signoff extract`
+writes from the drawn core, and every other block from its schematic. The replica bitline carries 47 fF of wiring
+and the replica wordline 77 fF, against the estimates of 10 and 8 fF that were removed, so the trim unit MIM is
+1.6 um and the long-channel pair of the RWL advance drives a 3.4 um MIM (`doc/failures/extracted_replica_bitline.rst`,
+`doc/sense_timing.rst`). The figures below come from single benches on commit b04de8c, each run with `signoff sim
+signoff/wisrep.toml BENCH --corner CORNER --out build/NAME`, and the two configurations of the core run whole with
+`signoff run`. The commits after b04de8c change documents, comments and make targets only.
+
+| Bench | Corner | Figures | Status |
+|---|---|---|---|
+| pattern | tt | 0 bits wrong, access 3.13 ns (CLK to WL 2.16 ns, WL to SAE 0.22 ns, SAE to DOUT 0.74 ns), dv at SAE 111 to 139 mV, supply current 264 uA, wordline in the ramp 85.2 mV | met, except supply current |
+| pattern | ss | 0 bits wrong, access 4.57 ns (CLK to WL 3.18 ns, WL to SAE 0.27 ns, SAE to DOUT 1.12 ns), dv at SAE 91 to 112 mV, supply current 220 uA, wordline in the ramp 96.8 mV | met, except the stretch access and supply current |
+| pattern | ff | 0 bits wrong, access 2.47 ns (CLK to WL 1.68 ns, WL to SAE 0.22 ns, SAE to DOUT 0.57 ns), dv at SAE 139 to 173 mV, supply current 333 uA, wordline in the ramp 77.3 mV | met |
+| replica | tt | dv at code 4 108 to 128 mV, at code 0 66 to 79 mV, far WL at SAE 92.9 % | met |
+| replica | ss | dv at code 4 130 to 149 mV, at code 0 91 to 108 mV, far WL at SAE 95.5 % | met |
+| replica | ff | dv at code 4 144 to 167 mV, at code 0 96 to 112 mV, far WL at SAE 95.1 % | met |
+| replica | sf | dv at code 4 115 to 147 mV, at code 0 74 to 103 mV, far WL at SAE 94.8 % | met |
+| replica | fs | dv at code 4 121 to 143 mV, at code 0 83 to 98 mV, far WL at SAE 96.6 % | met |
+| offset, 50 samples | tt | offset sigma 7.61 mV | met |
+| write_margin | all five | write pulse 2.26 (ff) to 3.07 (ss) times the flip time | met |
+| `signoff run signoff/replica_column.toml` | all five | RWL to TRIP at code 4 0.338 (ff) to 0.521 ns (ss), 6769 um2, DRC and LVS clean, layout fault caught | SIGNOFF PASS |
+| `signoff run signoff/sense_amp.toml` | all five | 20 mV resolved to 99.96 % at the worst corner, 378.9 um2, DRC and LVS clean | SIGNOFF PASS |
+
+The loaded pair lengthens CLK to WL, so read access at ss went from 3.76 to 4.57 ns against the limit of 5.0 ns.
+The pattern at sf and fs, the trim bench (`dv_trimmed`) and the crossings have not
+been run with the extracted core. A run of the bitcell fault alone (`signoff run signoff/wisrep.toml --only faults`)
+failed read_snm on the faulty copy as it must (74.4 mV at ss), and was stopped before its clean run of the copy
+finished. The supply current at tt rose from 210 to 264 uA with it, which has not
+been broken down by block.
 
 ## Use
 
@@ -103,7 +131,7 @@ PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff r
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells: bitcell, replica_cell, precharge, write_driver, sense_amp, dout_latch, dff, nand2, nand3, wl_driver, trim_load, write_bank, control |
+| `xschem/` | leaf cells: bitcell, replica_cell, precharge, replica_precharge, write_driver, sense_amp, dout_latch, dff, nand2, nand3, wl_driver, trim_load, write_bank, control |
 | `spice/` | column, row_decoder, replica_column and wisrep, with the estimated wire loads of the nets that each level owns |
 | `benches/` | ngspice decks: pattern (generated), snm, write_trip, offset, replica, write_margin, column_cells, and sense_resolve and replica_discharge for the drawn core |
 | `layout/` | the Magic Tcl script that draws the core |
