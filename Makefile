@@ -75,7 +75,7 @@ crossings: deps netlist $(LAYOUT_CORE)
 	signoff run -j $(SIGNOFF_JOBS) tools/crossings.toml
 
 # replica bench at code 4 with 20 fixed-seed mismatch samples at tt, one run at a time, outside CI
-mismatch-replica: deps netlist
+mismatch-replica: deps netlist $(LAYOUT_CORE)
 	@mkdir -p build/mismatch_replica
 	sed 's/^foreach c 0 4$$/foreach c 4/' benches/replica.sp > build/mismatch_replica/replica.sp
 	@grep -qx 'foreach c 4' build/mismatch_replica/replica.sp || { echo "benches/replica.sp has no loop over codes 0 and 4"; exit 1; }

@@ -79,7 +79,7 @@ finding whose part is not built yet is listed in ``signoff/pending`` and says so
      - The energy table was converted to current wrongly.
      - Minor
      - The table reads about 71 uA against 150 uA.
-     - Row ``supply_current``, which measures 215 uA at tt on the schematic, unmet and listed in
+     - Row ``supply_current``, which measures 257.5 uA at tt with the core extracted, unmet and listed in
        ``signoff/pending`` (``doc/failures/supply_current.rst``).
    * - S1
      - A write after a long run of reads connects trim units and the write bank sitting near 0 V to RBL, which
@@ -127,19 +127,20 @@ finding whose part is not built yet is listed in ``signoff/pending`` and says so
      - Serious
      - Both fixes were simulated. Firing WL and RWL together gave 940 to 970 mV at tt
        (``doc/failures/sense_window_without_advance.rst``), so the RWL advance stays, and its copy of the trip-to-SAE chain
-       now has the same gates and sizes and drives the input gates of 16 sense amplifiers. The window terms at
-       each corner are in ``doc/sense_timing.rst``.
-     - Rows ``dv_default`` (88 to 131 mV over the five corners in the pattern bench on the schematic) and
-       ``dv_trimmed``; the replica bench still disagrees with the pattern at ss and fs, listed as
-       ``replica_pattern_agreement``.
+       now has the same gates and sizes and drives the input gates of 16 sense amplifiers. With the core drawn,
+       its long-channel pair also drives a 3.4 um MIM, so that the advance grows at ss as the extracted replica
+       wordline and bitline do (``doc/failures/extracted_replica_bitline.rst``). The window terms are in
+       ``doc/sense_timing.rst``.
+     - Rows ``dv_default`` (87.8 to 170.0 mV over the five corners with the core extracted) and ``dv_trimmed``;
+       the replica bench agrees with the pattern within 4 mV at code 4 at every corner.
    * - D3
      - A third of the slow-corner access was delay that served no timing (the copy chain, the latch's
        metastable wait and four long-channel stages before STROBE).
      - Serious
      - STROBE follows SAE by two short stages, and a latch that receives its differential resolves at once.
        The copy chain stays, because the window needs it (D2).
-     - Row ``read_access``: 3.76 ns at ss on the schematic (CLK to WL 2.68, WL to SAE 0.26, SAE to DOUT
-       0.83 ns).
+     - Row ``read_access``: 4.54 ns at ss with the core extracted, against 3.76 ns on the schematic before the
+       RWL advance took its MIM load.
    * - D4
      - Reads after writes and reads after reads started from different RBL charge, and the timing benches ran
        only the first.
@@ -153,7 +154,8 @@ finding whose part is not built yet is listed in ``signoff/pending`` and says so
      - The supply current left out most of the switched capacitance.
      - Serious
      - The dummy row gates on RWLEN are held off like unselected rows, the bank is one unit, and the copy
-       chain's linear 100 fF dummy became gate loads of about 40 fF. The measured current is still 214 uA at tt.
+       chain's linear 100 fF dummy became gate loads of about 40 fF, and the write enable ends before the
+       precharge returns. The measured current is 257.5 uA at tt with the core extracted.
      - Row ``supply_current``, unmet and listed; ``make supply-breakdown`` gives the charge of each block's
        supply (``doc/supply_current.rst``).
    * - D6
@@ -165,8 +167,8 @@ finding whose part is not built yet is listed in ``signoff/pending`` and says so
    * - D7
      - CI did not fit a 2-core machine.
      - Serious
-     - The pattern runs 66 cycles in place of 82, the job count follows the cores and the memory, and the
-       step control was compared at ss (``doc/step_control.rst``). The comparison did not support a longer
-       step, so the 50 ps limit stays.
-     - The CPU time of one whole CI run, recorded in the README; above the 7,000 s aimed at, listed as
+     - The pattern runs 66 cycles in place of 82, the job count follows the cores and the memory, the replica
+       bench runs codes 0 and 4 in CI, and the step control was compared at ss (``doc/step_control.rst``). The
+       50 ps cap was 10 mV off, so the step now follows the truncation error at trtol=0.4, at about the same cost.
+     - The CPU time of one whole CI run, recorded in the README: 10,544 s, above the 8,000 s limit, listed as
        ``ci_budget``.

@@ -230,9 +230,34 @@ Replica bench against the pattern
 The replica testbench drives the same control, decoder, replica column and column as the macro, with registered
 enables and the loads of the other 15 columns, but holds the address at word 15. Until its unwritten cells were
 given stored data it read 40 to 55 mV higher than the pattern at ss and fs, because those cells sat at mid-rail and
-sped up wordline 15 (``doc/failures/replica_bench_mid_rail_cells.rst``). With the cells set, one run at ss gave
-103.3 to 108.1 mV at code 4 against 105.4 to 110.0 mV in the pattern's 20 ps reference run at ss. The other corners
-are compared in the CI run that the README names. The window terms above come from runs made before that change.
+sped up wordline 15 (``doc/failures/replica_bench_mid_rail_cells.rst``). With the cells set, the CI run on a
+clean clone of commit 79b0db3, with the core extracted, gave the ranges below at the default code (code 4). The
+replica bench reads word 15 four times, and the pattern reads every word after a write and after a read.
+
+.. list-table:: Differential at SAE at code 4, CI run on commit 79b0db3, core extracted
+   :header-rows: 1
+
+   * - Corner
+     - Replica bench (mV)
+     - Pattern (mV)
+   * - tt
+     - 108.1 to 127.3
+     - 109.4 to 131.3
+   * - ss
+     - 91.0 to 106.7
+     - 91.3 to 110.3
+   * - ff
+     - 145.7 to 168.1
+     - 145.9 to 170.0
+   * - sf
+     - 114.4 to 131.3
+     - 114.9 to 132.7
+   * - fs
+     - 86.0 to 104.3
+     - 87.8 to 106.3
+
+Both ends of the ranges agree within 4 mV at every corner. The trim search still runs on the macro, and can now move
+to the replica bench's circuit. The window terms above come from runs made before the cells were set.
 
 Mismatch at the default code
 ----------------------------
