@@ -266,9 +266,8 @@ Mismatch at the default code
 the kit's mismatch models and fixed seeds 1 to 20 (``signoff sim -j 1 tools/mismatch_replica.toml replica --corner
 tt``). The deck is ``benches/replica.sp`` with its loop over the codes cut to code 4, and
 ``python3 -m wisrep_bench.mismatch_replica`` reads the signed differential at SAE of the four reads from each
-sample's log. The run is outside CI. Figures from one run on the circuit of commit 30e503f, on the schematic. That
-run was made before the unwritten cells of the testbench were given stored data, so wordline 15 may still have carried
-mid-rail cells. It has not been repeated since.
+sample's log. The run is outside CI. Figures from one run on the circuit of commit 79b0db3 with the core extracted
+and the unwritten cells set (``make mismatch-replica``, configuration as in commit c35ebd1):
 
 .. list-table::
    :header-rows: 1
@@ -279,27 +278,30 @@ mid-rail cells. It has not been repeated since.
      - Lowest (mV)
      - Highest (mV)
    * - 0 after a write
-     - 122.8
-     - 17.6
-     - 94.8
-     - 153.6
+     - 135.3
+     - 16.7
+     - 97.4
+     - 159.8
    * - 1 after a write
-     - 121.8
-     - 17.0
-     - 95.7
-     - 153.7
+     - 120.8
+     - 15.4
+     - 83.3
+     - 147.7
    * - 0 after a read
-     - 119.3
-     - 17.5
-     - 91.9
-     - 149.3
+     - 130.9
+     - 16.7
+     - 93.5
+     - 156.1
    * - 1 after a read
-     - 118.3
-     - 17.0
-     - 92.4
-     - 150.1
+     - 116.5
+     - 15.4
+     - 79.9
+     - 144.6
 
-In every sample all four reads ended right. The spread is mostly timing that both data share. Within a sample the
-four differentials correlate by 0.98 or more, and the read of 0 less the read of 1 after a read has a sigma of
-3.4 mV. The RWL advance has a sigma of 17.6 ps and the window from WL to SAE 16 ps, against 0.7 ps for RWL to RBL,
-so the mismatch of the gate chain that sets the advance is the largest term.
+All 80 reads ended right. One read, the read of 1 after a read in sample 4, gave 79.9 mV, below the 80 mV of
+``dv_default``, so the make target's own row failed and the target exits non-zero. ``dv_default`` itself is judged
+without mismatch. An earlier run on commit 30e503f, before the core was drawn and while the unwritten cells still
+sat at mid-rail, gave means of 118 to 123 mV and sigmas of 17.0 to 17.6 mV. In that run the four differentials of a sample
+correlated by 0.98 or more, the read of 0 less the read of 1 after a read had a sigma of 3.4 mV, and the RWL
+advance had a sigma of 17.6 ps against 0.7 ps for RWL to RBL, so the mismatch of the gate chain that sets the
+advance was the largest term. Those correlations were not computed for the later run.
