@@ -112,7 +112,9 @@ of this machine, with one other simulation beside it for part of the run. It use
 system time of `.ci/run` and everything that it started, from `/usr/bin/time`), nearly all in ngspice. That is above
 the 8,000 s that must not be exceeded and the 7,000 s aimed at, so CI does not fit a 2-core machine yet
 (`ci_budget` in `signoff/pending`). `signoff run` ran six jobs at a time (`SIGNOFF_JOBS`, from the cores and from the
-memory at 3.8 GB a macro run). The time of each bench, from the first to the last file of its run folder, was:
+memory at 3.8 GB a macro run). A second whole run, on a clean clone of commit c35ebd1 after the pending list
+was brought up to date, gave the same figures, ended SIGNOFF OPEN with exit status 0, and took 2117 s and 10,296 s
+of CPU time. The time of each bench, from the first to the last file of its run folder, was:
 
 | bench | tt | ss | ff | sf | fs | sum |
 |---|---|---|---|---|---|---|
