@@ -67,7 +67,7 @@ supply-breakdown: deps netlist $(LAYOUT_CORE)
 	nice -n 10 $(PYTHON) -m wisrep_bench.supply --corner tt
 
 # the replica bench at all eight codes, which CI runs at codes 0 and 4 alone
-replica-codes: netlist
+replica-codes:
 	tools/replica_codes.sh $(REPLICA_CORNER)
 
 # each block's shortest bench at the crossings of the supply, temperature and MIM ranges, outside CI
