@@ -41,7 +41,7 @@ signoff: deps netlist $(LAYOUT_CORE)
 check-predecoder-swap: netlist $(LAYOUT_CORE)
 	tools/predecoder_swap.sh
 
-# the pattern's first 40 cycles at trtol=1 and 1 ns steps against a 20 ps reference, one run after the other
+# the pattern's first 40 cycles at each trial step setting against a 20 ps reference, the runs side by side
 step-check: deps netlist $(LAYOUT_CORE)
 	$(PYTHON) -m wisrep_bench.step_control --corner $(STEP_CORNER)
 
