@@ -107,24 +107,25 @@ PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff r
 
 ## CI time
 
-One whole `.ci/run` on a clean clone of commit 79b0db3, with an empty HOME, took 1858 s on the 8 cores and 24 GB
-of this machine, with one other simulation beside it for part of the run. It used 10,544 s of CPU time (user and
-system time of `.ci/run` and everything that it started, from `/usr/bin/time`), nearly all in ngspice. That is above
-the 8,000 s that must not be exceeded and the 7,000 s aimed at, so CI does not fit a 2-core machine yet
-(`ci_budget` in `signoff/pending`). `signoff run` ran six jobs at a time (`SIGNOFF_JOBS`, from the cores and from the
-memory at 3.8 GB a macro run). A second whole run, on a clean clone of commit c35ebd1 after the pending list
-was brought up to date, gave the same figures, ended SIGNOFF OPEN with exit status 0, and took 2117 s and 10,296 s
-of CPU time. The time of each bench, from the first to the last file of its run folder, was:
+The last whole `.ci/run`, on a clean clone of commit 2e4c723 in /tmp/clean with an empty HOME, passed (exit status
+0, `wisrep` SIGNOFF OPEN with every failed row in `signoff/pending`, both drawn-core configurations SIGNOFF PASS,
+lock not applicable there because no shared/ lies beside /tmp/clean). It took 1755 s on the 8 cores and 24 GB of
+this machine and used 10,073 s of CPU time (user and system time of `.ci/run` and everything that it started, from
+`/usr/bin/time`), nearly all in ngspice. That is above the 8,000 s that must not be exceeded and the 7,000 s aimed
+at, so CI does not fit a 2-core machine yet (`ci_budget` in `signoff/pending`). The figures of the results table
+above are the same in this run as in the run on commit 79b0db3. `signoff run` ran six jobs at a time
+(`SIGNOFF_JOBS`, from the cores and from the memory at 3.8 GB a macro run). The time of each bench in that run,
+from the first to the last file of its run folder, was:
 
 | bench | tt | ss | ff | sf | fs | sum |
 |---|---|---|---|---|---|---|
-| pattern (66 cycles) | 1547 s | 1640 s | 1453 s | 1445 s | 1574 s | 7659 s |
-| trim (one session) | 348 s | 336 s | 329 s | 354 s | 353 s | 1720 s |
-| replica (codes 0 and 4) | 114 s | 142 s | 128 s | 133 s | 137 s | 654 s |
-| write_margin | 35 s | 35 s | 33 s | 34 s | 34 s | 171 s |
+| pattern (66 cycles) | 1477 s | 1576 s | 1371 s | 1375 s | 1488 s | 7287 s |
+| trim (one session) | 325 s | 360 s | 314 s | 330 s | 339 s | 1668 s |
+| replica (codes 0 and 4) | 115 s | 129 s | 124 s | 119 s | 128 s | 615 s |
+| write_margin | 35 s | 38 s | 34 s | 32 s | 39 s | 178 s |
 | snm, write_trip | 1 s or less | | | | | |
 
-The 50 samples of `offset` at tt ran within 196 s of wall time. Each pattern run simulates 1.38 us of the whole
+The 50 samples of `offset` at tt ran within about 200 s of wall time. Each pattern run simulates 1.38 us of the whole
 macro with the step following the truncation error at trtol=0.4, a largest step of 1 ns and device bypass, which
 agrees with a 20 ps reference at ss within 2.5 mV and 3.5 ps and costs about as much as the 50 ps cap did
 (`doc/step_control.rst`).
