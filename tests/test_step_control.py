@@ -135,15 +135,13 @@ def test_reference_deck():
 
 
 def test_trial_decks():
-    trial, halfstep, plain = (step_control.deck(setting) for setting in step_control.TRIALS)
-    assert re.search(r"(?m)^\.options trtol=0.4$", trial)
-    for deck in (halfstep, plain):
-        assert re.search(r"(?m)^\.options trtol=0.5$", deck)
-    for deck in (trial, plain):
-        assert re.search(r"(?m)^\.tran 20p 861n 0 1n$", deck)
-    assert re.search(r"(?m)^\.tran 20p 861n 0 500p$", halfstep)
-    assert re.search(r"(?m)^\.options bypass=1$", trial) and re.search(r"(?m)^\.options bypass=1$", halfstep)
-    assert ".options bypass" not in plain
+    for setting in step_control.TRIALS:
+        deck = step_control.deck(setting)
+        assert re.search(rf"(?m)^\.options trtol={setting.trtol:g}$", deck)
+        assert re.search(rf"(?m)^\.tran 20p 861n 0 {step_control.seconds(setting.max_step)}$", deck)
+        assert (".options bypass=1" in deck) == setting.bypass
+        for option in setting.options:
+            assert re.search(rf"(?m)^\.options {re.escape(option)}$", deck)
 
 
 @pytest.mark.parametrize("setting", step_control.TRIALS)
@@ -151,8 +149,10 @@ def test_decks_differ_only_in_the_step_control(setting):
     reference = step_control.deck(step_control.REFERENCE).splitlines()
     trial = step_control.deck(setting).splitlines()
     changed = [line for line in trial if line not in reference] + [line for line in reference if line not in trial]
-    assert len(changed) == 4 + (setting.trtol is not None) + setting.bypass
-    assert all(line.startswith(("wisrep pattern", ".options trtol", ".options bypass", ".tran")) for line in changed)
+    assert len(changed) == 4 + (setting.trtol is not None) + setting.bypass + len(setting.options)
+    extra = tuple(f".options {option}" for option in setting.options)
+    assert all(line.startswith(("wisrep pattern", ".options trtol", ".options bypass", ".tran", *extra))
+               for line in changed)
 
 
 def test_trial_names_are_distinct():

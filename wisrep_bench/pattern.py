@@ -50,13 +50,13 @@ def vectors():
             + ["v(xdut.sae)", "v(xdut.strobe)", "v(xdut.bl15)", "v(xdut.blb15)", *sense, "i(vddm)"])
 
 
-def body(cycles, trim=DEFAULT_TRIM, max_step=MAX_STEP, trtol=TRTOL, bypass=BYPASS):
+def body(cycles, trim=DEFAULT_TRIM, max_step=MAX_STEP, trtol=TRTOL, bypass=BYPASS, options=()):
     return [
         *(f".include $ROOT/{level}" for level in MACRO_LEVELS),
         "",
         *fixture(cycles, trim),
         "",
-        *control(cycles, vectors(), DATA_FILE, max_step, trtol, bypass),
+        *control(cycles, vectors(), DATA_FILE, max_step, trtol, bypass, options),
         ".end",
     ]
 

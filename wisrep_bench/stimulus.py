@@ -151,8 +151,8 @@ def fixture(cycles, trim):
 CONTROL_SETTINGS = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=7"]
 
 
-def control(cycles, vectors, data_file, max_step=MAX_STEP, trtol=TRTOL, bypass=BYPASS):
-    options = [".options klu"]
+def control(cycles, vectors, data_file, max_step=MAX_STEP, trtol=TRTOL, bypass=BYPASS, extra=()):
+    options = [".options klu", *(f".options {option}" for option in extra)]
     if trtol is not None:
         options.append(f".options trtol={trtol:g}")
     if bypass:
@@ -167,5 +167,6 @@ def control(cycles, vectors, data_file, max_step=MAX_STEP, trtol=TRTOL, bypass=B
         *CONTROL_SETTINGS,
         "run",
         wrapped(f"wrdata {data_file}", vectors),
+        "rusage all",
         ".endc",
     ]
