@@ -133,6 +133,50 @@ the same way on its own, at ss and codes 0 and 4 (one run each of ``benches/repl
 codes): against a 10 ps reference, trtol=0.4 with 1 ns steps and bypass was within 1.8 mV on every read, and its
 former 20 ps step within 0.2 mV, while 50 ps was 21 mV high.
 
+A third run at ss, on commit a7f82e2 with the drawn core extracted, tried three settings that might cut the
+time further. The reference took 1882 s of analysis time, as ``rusage all`` printed it.
+
+.. list-table:: Worst errors against the 20 ps reference over the 19 reads, third run
+   :header-rows: 1
+
+   * - Trial
+     - Setting
+     - Differential (mV)
+     - CLK to DOUT (ps)
+     - Agrees
+     - Analysis time (s)
+     - Timepoints (rejected)
+   * - gear
+     - trtol=0.4, 1 ns, bypass, Gear integration
+     - 0.5
+     - 5.8
+     - yes
+     - 1242
+     - 34282 (10575)
+   * - reltol
+     - trtol=0.2, 1 ns, bypass, reltol=2e-3
+     - 1.1
+     - 2.7
+     - yes
+     - 891
+     - 23696 (7223)
+   * - gearloose
+     - trtol=1, 1 ns, bypass, Gear integration
+     - 1.9
+     - 15.2
+     - no
+     - 900
+     - 23365 (7066)
+
+None of them is taken into ``control()``. Gear integration needs a third more timepoints than the trapezoidal
+rule at the same trtol. reltol=2e-3 with trtol=0.2 keeps the truncation tolerance of trtol=0.4 and took 3.7 Newton
+iterations per timepoint, as trtol=0.4 does in the ``trim`` testbench, so it saves no iterations. About 30% of the
+timepoints are rejected in every setting. Each timepoint costs about 10 ms, two thirds of it in device evaluation,
+and the timepoints gather within 4 ns of the rising clock edge and 3 ns of the falling one, where the edges of the
+read or write follow one another. A shorter run (ten cycles, ss, same commit) that moved every input change from
+the falling clock edge to 1.5 ns after the rising one took as many timepoints (5797 against 5753), so the burst at
+the falling edge comes from the clock itself and not from the inputs.
+
 An earlier check, on a state of the control and sense amplifier that misread at ss, compared trtol=1 with 1 ns
 steps against the same reference and found DOUT 13 to 20 ps early on reads after reads. That state is gone, and
 its table was not kept.
