@@ -1,17 +1,23 @@
 Crossings
 =========
 
-Each block's shortest bench was run once at the crossings of the specification's ranges that the five sign-off
-corners do not cover, with ``make crossings`` (``signoff run tools/crossings.toml``) on the circuit of commit
-c766424, on the schematic. The corners are slow and cold (ss, 1.62 V, -40 C), fast and hot at the lowest supply
-(ff, 1.62 V, 85 C), MIM capacitance high with fast devices (ff, 1.98 V, 85 C, res and cap high) and MIM capacitance
-low with slow devices (ss, 1.62 V, -40 C, res and cap low). The rows repeat the specification's limits and the
-project's own floors. The run is outside CI.
+Each block's shortest testbench is run once, outside CI, at the crossings of the specification's ranges that the
+five sign-off corners do not cover, with ``make crossings`` (``signoff run tools/crossings.toml``). The corners are
+slow and cold (ss, 1.62 V, -40 C), fast and hot at the lowest supply (ff, 1.62 V, 85 C), MIM capacitance high with
+fast devices (ff, 1.98 V, 85 C, res and cap high) and MIM capacitance low with slow devices (ss, 1.62 V, -40 C, res
+and cap low). Note that the sign-off corners pair the other way round: ss runs with res and cap high, ff with res
+and cap low. The rows repeat the specification's limits and the project's own floors.
+
+Results
+-------
+
+The run below was made on commit 3a2bcdf, with the replica column and the sense amplifier simulated from their
+extracted layout and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench and row
+   * - Testbench and row
      - Limit
      - Worst
      - Where
@@ -31,24 +37,124 @@ project's own floors. The run is outside CI.
      - met
    * - ``replica``, code 0
      - at least 40 mV
-     - 43.7 mV
-     - fast and hot, 1.62 V
-     - 43.7 to 108 mV
-     - met
+     - 24.1 mV
+     - MIM high, ff
+     - 24.1 to 180.4 mV
+     - missed
    * - ``replica``, code 4
      - 80 to 250 mV
-     - 97.4 mV
-     - fast and hot, 1.62 V
-     - 97.4 to 158 mV
-     - met
+     - 72.8 mV
+     - MIM high, ff
+     - 72.8 to 220.0 mV
+     - missed
    * - ``write_margin``, write pulse over flip time
      - at least 2
-     - 1.91
+     - 2.24
      - MIM high, ff
-     - 1.91 to 3.11
-     - missed
+     - 2.24 to 3.04
+     - met
 
-The write pulse misses the project's floor of 2 at ff with high MIM capacitance in four of its 16 values. The far
-cell still flips, with less than twice its flip time to spare. This case is listed in ``signoff/pending`` as
-``crossings`` and is not mended yet. The replica bench printed 15 differentials at code 0 in place of 16, and the
-missing value was not traced.
+.. list-table:: Replica testbench at the crossings, commit 3a2bcdf
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 (mV)
+     - Code 4 (mV)
+     - Far wordline at SAE (%)
+   * - slow and cold
+     - 54.0 to 67.8
+     - 91.0 to 106.7
+     - 91.2
+   * - fast and hot, 1.62 V
+     - 47.9 to 58.6
+     - 87.1 to 103.3
+     - 92.9
+   * - MIM high, ff
+     - 24.1 to 34.9
+     - 72.8 to 90.2
+     - 84.0
+   * - MIM low, ss
+     - 159.1 to 180.4
+     - 190.5 to 220.0
+     - 98.4
+
+The write pulse, which missed at ff with high MIM capacitance on commit c766424 (1.91), now holds there.
+
+Differential against MIM capacitance
+------------------------------------
+
+The differential at a fixed code depends far more on the MIM corner than on the process. Between slow and cold and
+MIM low with ss, which differ only in the MIM corner, the differential at code 0 moves from about 60 to about
+170 mV. The cause is the RWL advance in ``control``. Its long-channel pair drives a 3.4 um MIM capacitor (CY), and
+its copy of the SAE wire is a 2.4 um MIM capacitor (CWIRE). With MIM high the advance grows, the wordline opens
+later against SAE, and the sense window shrinks, while the extracted RWL and RBL wiring that CY stands for does not
+change with the MIM corner. At the five sign-off corners the MIM corner moves with the process (cap high at ss, cap
+low at ff), and there CY lengthens the advance at ss as the slower RBL discharge needs. The crossings break that
+pairing.
+
+One attempt to mend it is recorded. Both MIM loads were replaced by nfet gate loads (CY by W = 3.9 um, L = 1 um,
+CWIRE by W = 1.8 um, L = 1 um) in a scratch copy of commit 3a2bcdf, and the replica testbench was run at the five
+corners and the two MIM crossings. The MIM dependence went, but the advance then no longer grew at ss as the RBL
+discharge does, and the spread moved to the process corners.
+
+.. list-table:: Replica testbench with nfet gate loads in the advance (scratch copy of commit 3a2bcdf)
+   :header-rows: 1
+
+   * - Corner
+     - Advance (ps)
+     - Advance error (ps)
+     - Code 0 (mV)
+     - Code 4 (mV)
+     - Far wordline at SAE (%)
+   * - tt
+     - 702
+     - 122
+     - 43.2 to 56.2
+     - 85.0 to 100.7
+     - 89.5
+   * - ss
+     - 920
+     - 38
+     - 123.3 to 142.4
+     - 165.2 to 186.0
+     - 97.3
+   * - ff
+     - 562
+     - 131
+     - 23.4 to 35.2
+     - 63.3 to 80.7
+     - 83.9
+   * - sf
+     - 839
+     - 117
+     - 60.1 to 72.4
+     - 99.3 to 115.6
+     - 93.3
+   * - fs
+     - 804
+     - 121
+     - 54.4 to 67.2
+     - 89.9 to 109.3
+     - 93.3
+   * - MIM high, ff
+     - 562
+     - 130
+     - 23.5 to 34.8
+     - 72.0 to 90.1
+     - 83.9
+   * - MIM low, ss
+     - 919
+     - 41
+     - 124.7 to 143.8
+     - 156.9 to 180.6
+     - 97.2
+
+With the gate loads the default code misses 80 mV at ff itself, so that change was not taken. The advance must
+follow the RBL discharge, which slows with the replica cells' current, rather than a capacitor of either kind. That
+redesign of the copy chain is not done, and the case stays in ``signoff/pending`` as ``crossings``.
+
+Earlier run
+-----------
+
+On commit c766424, on the schematic, every row held except the write pulse at ff with high MIM capacitance (1.91
+against 2, in four of its 16 values), and the replica testbench printed 15 differentials at code 0 in place of 16.
