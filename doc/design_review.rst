@@ -130,7 +130,8 @@ finding whose part is not built yet is listed in ``signoff/pending`` and says so
        now has the same gates and sizes and drives the input gates of 16 sense amplifiers. With the core drawn,
        its long-channel pair also drives a 3.4 um MIM, so that the advance grows at ss as the extracted replica
        wordline and bitline do (``doc/failures/extracted_replica_bitline.rst``). The window terms are in
-       ``doc/sense_timing.rst``.
+       ``doc/sense_timing.rst``. That MIM load makes the advance follow the MIM corner, so at ff with MIM high
+       the default code gives 72.8 mV (``doc/crossings.rst``, listed as ``crossings``).
      - Rows ``dv_default`` (87.8 to 170.0 mV over the five corners with the core extracted) and ``dv_trimmed``;
        the replica bench agrees with the pattern within 4 mV at code 4 at every corner.
    * - D3
