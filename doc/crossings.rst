@@ -149,9 +149,42 @@ discharge does, and the spread moved to the process corners.
      - 156.9 to 180.6
      - 97.2
 
-With the gate loads the default code misses 80 mV at ff itself, so that change was not taken. The advance must
-follow the RBL discharge, which slows with the replica cells' current, rather than a capacitor of either kind. That
-redesign of the copy chain is not done, and the case stays in ``signoff/pending`` as ``crossings``.
+With the gate loads the default code misses 80 mV at ff itself, so that change was not taken.
+
+A second attempt, in another scratch copy of the same commit, discharged the advance's first long-channel node (Y1)
+through a replica cell's read path (an access device of 0.42/1.2 in series with a pull-down of 0.84/0.15) in place
+of the long-channel NMOS, so that this part of the advance would follow the cell current as the RBL discharge does.
+CY was removed or replaced by an nfet gate load, and CWIRE by the gate load above.
+
+.. list-table:: Replica testbench with the read-path stage in the advance (scratch copy of commit 3a2bcdf)
+   :header-rows: 1
+
+   * - Y1 load
+     - Corner
+     - Advance (ps)
+     - Advance error (ps)
+     - Code 4 (mV)
+   * - none
+     - tt, ss, ff
+     - 536, 725, 425
+     - -43, -157, -6
+     - 236 to 262, 319 to 352, 212 to 239
+   * - gate, W = 0.6 um
+     - tt, ss, ff
+     - 705, 910, 573
+     - 126, 30, 142
+     - 82 to 98, 173 to 196, 52 to 68
+   * - gate, W = 1.0 um
+     - tt, ss, ff
+     - 810, 1022, 665
+     - 230, 140, 234
+     - 8 to 19, 89 to 105, -10 to -0.5
+
+The delay that the read-path stage adds grows by only 1.25 times from ff to ss, while the time from RBL at half
+swing to SAE doubles, so the stage does not follow the discharge closely enough either. The RBL to SAE delay slows at
+ss far more than a gate chain with a fast input does, and the advance will need a stage with the same slow input
+edge or the same small overdrive. That redesign of the copy chain is not done, and the case stays in
+``signoff/pending`` as ``crossings``.
 
 Earlier run
 -----------
