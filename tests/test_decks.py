@@ -30,12 +30,22 @@ def bench(name):
     return BENCHES / f"{name}.sp"
 
 
+def inlined(text):
+    """A deck with the circuit files that it includes from benches/ written in place."""
+    return re.sub(r"^\s*\.include\s+['\"]?(benches/[^'\"\s]+)['\"]?\s*$",
+                  lambda found: (BENCHES.parent / found[1]).read_text().rstrip("\n"), text, flags=re.I | re.M)
+
+
+def deck_text(name):
+    return inlined(bench(name).read_text())
+
+
 def simulate(folder, deck, cells, **params):
     """Run a bench deck on stand-in cells and return {figure: [values in printed order]}."""
     if not deck.is_file():
         raise DeckError(f"no deck {deck}")
     # the bench's title line gives way to the header, and the kit-free cells replace its includes
-    lines = deck.read_text().splitlines()
+    lines = inlined(deck.read_text()).splitlines()
     if lines and not lines[0].startswith("."):
         lines = lines[1:]
     body = [line for line in lines if not re.match(r"\s*\.include\s+['\"]?spice/", line, re.I)]
@@ -189,7 +199,7 @@ SWEEP_LOOP = "foreach c 0 1 2 3 4 5 6 7"
 def replica(tmp_path_factory):
     """The deck with the loop of make replica-codes, so that every code is checked."""
     folder = tmp_path_factory.mktemp("replica")
-    text = bench("replica").read_text()
+    text = deck_text("replica")
     assert CODE_LOOP in text
     (folder / "replica.sp").write_text(text.replace(CODE_LOOP, SWEEP_LOOP))
     return simulate(folder, folder / "replica.sp", "deck_macro.sp")
@@ -265,7 +275,7 @@ def test_replica_bitline_capacitance(replica):
     ("xregwe web ckb weq wr vdd 0 dff", "xregwe web ckb wr weq vdd 0 dff"),
 ])
 def test_replica_answers_catch_a_broken_deck(tmp_path, original, broken):
-    text = bench("replica").read_text()
+    text = deck_text("replica")
     assert original in text and CODE_LOOP in text
     deck = tmp_path / "replica.sp"
     deck.write_text(text.replace(original, broken, 1))
@@ -303,7 +313,7 @@ def test_register_clock_load_counts_pins_and_wire():
 # bench at tt and code 4, adding the 20 missing registers and 20 fF took CLK to SAE from 1.84 ns to 2.00 ns.
 def test_replica_register_clock_load_as_in_macro():
     macro = (HERE.parent / "spice" / "wisrep.spice").read_text().splitlines()
-    assert register_clock_load(bench("replica").read_text().splitlines()) == register_clock_load(macro)
+    assert register_clock_load(deck_text("replica").splitlines()) == register_clock_load(macro)
 
 
 def test_write_margin_flip_to_wordline_fall(write_margin):
@@ -434,7 +444,7 @@ def initial_data(text):
     ("write_margin", [f"xwl15load{k}" for k in range(15)] + [f"xcol.xcell{k}" for k in range(16)]),
 ])
 def test_unwritten_cells_start_from_stored_data(deck, cells):
-    data = initial_data(bench(deck).read_text())
+    data = initial_data(deck_text(deck))
     assert [cell for cell in cells if cell not in data] == []
     assert all(sorted(data[cell]) == ["0", "{vdd}"] for cell in cells)
 
