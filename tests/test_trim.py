@@ -110,8 +110,8 @@ def test_read_without_sense_edge_is_an_error(tmp_path):
 
 
 def test_missing_column_is_an_error(tmp_path):
-    with pytest.raises(BenchError, match=r"no column v\(xdut.sae\)"):
-        evaluate(tmp_path, drop=["v(xdut.sae)"])
+    with pytest.raises(BenchError, match=r"no column v\(sae\)"):
+        evaluate(tmp_path, drop=["v(sae)"])
 
 
 @pytest.mark.parametrize("code, held", [(5, 4), (4, 5), (1, 0)])
@@ -169,15 +169,15 @@ def alters(lines):
     found = {}
     for line in lines:
         if line.strip().startswith("alter "):
-            name = re.search(r"@(\w+)\[pwl\]", line).group(1)
-            found[name] = line[line.index("[ ") + 2:line.rindex(" ]")].split()
+            name, kind = re.search(r"@(\w+)\[(pwl|dc)\]", line).groups()
+            found[name] = (line[line.index("[ ") + 2:line.rindex(" ]")] if kind == "pwl" else line.split("=")[1]).split()
         if line.strip().startswith("run"):
             break
     return found
 
 
 def code_of(found):
-    return sum(("20n" in found[f"vtrim{bit}"]) << bit for bit in range(3))
+    return sum((found[f"vtrim{bit}"] != ["0", "0"]) << bit for bit in range(3))
 
 
 def test_deck_overrides_the_corner_after_the_header():
@@ -226,7 +226,8 @@ def test_kept_run_moves_every_source_to_the_corner():
     lines = block(text, "* kept code at the corner")
     assert lines[1] == "if first ge 0 and first le 6"
     found = alters(lines)
-    cards = [line for line in stimulus.fixture(trim.schedule(), 0) if line.startswith("v") and "pwl(" in line]
+    assert found["vdd"] == found["vio"] == ["1.98"]
+    cards = [line for line in trim.fixture(trim.schedule(), 0) if line.startswith("v") and "pwl(" in line]
     for card in cards:
         name = card.split()[0]
         if name.startswith("vtrim"):
@@ -237,6 +238,42 @@ def test_kept_run_moves_every_source_to_the_corner():
     order = [line.strip() for line in lines]
     assert order.index("option temp=-40") < order.index("run") < order.index("wrdata trim_kept.dat " + " ".join(
         trim.VECTORS))
+
+
+def test_deck_takes_its_circuit_from_the_replica_bench():
+    includes = re.findall(r'^\.include "(.*)"$', session(), re.M)
+    assert includes[:2] == ["/run/header.spice", "/run/cells.spice"]
+    named = re.findall(r"^\.include\s+(\S+)$", trim.REPLICA_DECK.read_text(), re.M)
+    assert trim.CIRCUIT in named
+    assert includes[2:] == [str(ROOT / name) for name in named]
+
+
+@pytest.mark.parametrize("text, message", [
+    (".include spice/column.spice\n.include spice/row_decoder.spice\n", "does not include benches/"),
+    (".include spice/column.spice\n.include spice/nothing.spice\n.include benches/replica_circuit.spice\n",
+     "nothing.spice, which does not exist"),
+])
+def test_deck_without_the_shared_circuit_fails(tmp_path, monkeypatch, text, message):
+    deck = tmp_path / "replica.sp"
+    deck.write_text("replica\n" + text)
+    monkeypatch.setattr(trim, "REPLICA_DECK", deck)
+    with pytest.raises(BenchError, match=message):
+        session()
+
+
+def test_missing_replica_deck_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(trim, "REPLICA_DECK", tmp_path / "replica.sp")
+    with pytest.raises(BenchError, match="no deck"):
+        session()
+
+
+def test_circuit_pins_take_the_macro_pins_of_bit_15():
+    # d follows DIN15, high in the writes of ONE; csb holds the circuit deselected until the first cycle
+    cards = {line.split()[0]: line for line in trim.fixture(trim.schedule(), 5) if line.startswith("v")}
+    assert cards["vdd"] == "vdd vdd 0 {vdd}" and cards["vio"] == "vio vio 0 {vdd}"
+    assert "pwl(0 {vdd} 90n {vdd} 90.1n 0 150n 0 150.1n {vdd})" in cards["vd"]
+    assert "pwl(0 {vdd} 50n {vdd} 50.1n 0)" in cards["vcsb"]
+    assert [cards[f"vtrim{bit}"].endswith(level) for bit, level in enumerate(["{vdd})", "0)", "{vdd})"])] == [True] * 3
 
 
 def test_session_runs_without_reset():
@@ -336,7 +373,7 @@ def test_command_rejects_when_nothing_passes(tmp_path):
 @pytest.mark.parametrize("fault, message", [
     ("exit", "ngspice exited with 1"),
     ("error_log", "Timestep too small"),
-    ("no_sense", r"no column v\(xdut.sae\)"),
+    ("no_sense", r"no column v\(sae\)"),
     ("wrong_temp", "analysis 5 ran at 25 C, not -40 C"),
     ("truncated", "does not reach the end of the search"),
     ("garbled", "garbled"),
@@ -367,15 +404,16 @@ def test_threshold_patch_says_it_is_a_test_bug():
 
 
 def test_threshold_patch_applies_to_bit_15_alone(tmp_path):
-    for name in ("column.spice", "wisrep.spice"):
-        (tmp_path / "spice").mkdir(exist_ok=True)
-        (tmp_path / "spice" / name).write_text((ROOT / "spice" / name).read_text())
+    for name in ("spice/column.spice", trim.CIRCUIT):
+        (tmp_path / name).parent.mkdir(exist_ok=True)
+        (tmp_path / name).write_text((ROOT / name).read_text())
     done = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
 
-    top = (tmp_path / "spice" / "wisrep.spice").read_text()
-    shifted = [line.split()[0] for line in top.splitlines() if line.endswith(" column_shifted")]
-    assert shifted == ["xcol15"]
+    circuit = (tmp_path / trim.CIRCUIT).read_text()
+    shifted = [line.split()[0] for line in circuit.splitlines() if line.endswith(" column_shifted")]
+    assert shifted == ["xcol"]
+    assert re.search(r"^xcol bl blb .* sae strobe dout vdd 0 column_shifted$", circuit, re.M)
     column = (tmp_path / "spice" / "column.spice").read_text()
     assert re.search(r"^\.param latch_shift=\S+$", column, re.M)
     assert re.search(r"^xsense BL BLB SAE SA SAB VDD VSS sense_amp_shifted$", column, re.M)

@@ -6,12 +6,11 @@ import sys
 from numbers import Number
 from pathlib import Path
 
-from .stimulus import (BITS, CONTROL_SETTINGS, MACRO_LEVELS, PERIOD, ROOT, TRIMS, Cycle, control, cycle_start, fixture,
-                       wrapped)
-from .waves import BenchError, cycle_windows, read_wrdata, sense_edge, supply_level
+from .stimulus import (BITS, CONTROL_SETTINGS, DRIVER, EDGE, PERIOD, ROOT, TRIMS, Cycle, clock_points, control,
+                       cycle_start, pin_levels, pwl, wrapped)
+from .waves import BenchError, cycle_windows, first_between, read_wrdata, supply_level
 
-# The search runs at the tester's condition, the lowest supply at room temperature, on the
-# corner's own process. The kept code is then measured at the corner's own supply and temperature.
+# production tester's condition, on the corner's own process
 TESTER_VDD = 1.62
 TESTER_TEMP = 25
 
@@ -24,9 +23,19 @@ SETTLED = 0.1
 
 ONE = 1 << BIT
 ZERO = ((1 << BITS) - 1) ^ ONE
+
+# circuit of the replica bench, with the SPICE levels that its deck includes
+REPLICA_DECK = ROOT / "benches" / "replica.sp"
+CIRCUIT = "benches/replica_circuit.spice"
+SUPPLIES = ["vdd", "vio"]
+# circuit pin and the macro pin whose level it takes
+DRIVEN = {"csb": "csb", "web": "web", "d": f"din{BIT}", **{pin: pin for pin in TRIMS}}
+
 PINS = [f"v({pin})" for pin in TRIMS]
-VECTORS = ["v(clk)", "v(vddio)", f"v(dout{BIT})", f"v(xdut.wl{WORD})", "v(xdut.sae)",
-           f"v(xdut.bl{BIT})", f"v(xdut.blb{BIT})", *PINS]
+OUTPUT = "v(dout)"
+SENSE = "v(sae)"
+BITLINES = ("v(bl)", "v(blb)")
+VECTORS = ["v(clk)", "v(vio)", OUTPUT, f"v(wl{WORD})", SENSE, *BITLINES, *PINS]
 ENVIRONMENT = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_PROCESS"]
 LOG_ERRORS = re.compile(r"^\s*(?:error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such command|"
                         r"unable to open input file|^\s*undefined parameter|too (?:few|many) parameters for subcircuit|"
@@ -76,8 +85,8 @@ def first_pass(results):
 
 
 def schedule():
-    # The first read leaves DOUT15 high, so the checked read as 0 must move it and the read as 1 must
-    # move it back. The second read as 0 starts from the RBL and bitline charge that a read leaves.
+    # the first read leaves DOUT15 high, so that each checked read must move it, and the repeated read of 0
+    # starts from the RBL and bitline charge that a read leaves
     return [
         Cycle("write", WORD, ONE),
         Cycle("read", WORD, ONE),
@@ -93,6 +102,48 @@ def reads():
     return [k for k, cycle in enumerate(schedule()) if cycle.kind == "read"]
 
 
+def circuit_includes():
+    """The files that the replica bench includes, which must hold the shared circuit."""
+    if not REPLICA_DECK.is_file():
+        raise BenchError(f"no deck {REPLICA_DECK}")
+    found = re.findall(r"^\.include\s+['\"]?([^'\"\s]+)", REPLICA_DECK.read_text(), re.I | re.M)
+    if CIRCUIT not in found:
+        raise BenchError(f"{REPLICA_DECK} does not include {CIRCUIT}")
+    paths = [ROOT / name for name in found]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise BenchError(f"{REPLICA_DECK} includes {missing[0]}, which does not exist")
+    return paths
+
+
+def pin_points(start, levels):
+    # each pin moves at the falling clock edge before its cycle, as on the macro's pins
+    points, level = [(0.0, start)], start
+    for index, wanted in enumerate(levels):
+        if wanted != level:
+            change = cycle_start(index) - PERIOD / 2
+            points += [(change, level), (change + EDGE, wanted)]
+            level = wanted
+    return points
+
+
+def fixture(cycles, code):
+    """Supplies and pin drivers of the replica circuit for the cycles at code."""
+    start, levels = pin_levels(cycles, code)
+    lines = [
+        "* supplies, steady from the start because a ramp would lose the stored data of the .ic cards",
+        *(f"{name} {name} 0 {{vdd}}" for name in SUPPLIES),
+        "",
+        "* pin drivers",
+        f"vclk clk_source 0 {pwl(clock_points(len(cycles)))}",
+        f"xdrive_clk clk_source 0 0 vio vio clk {DRIVER}",
+    ]
+    for pin, macro_pin in DRIVEN.items():
+        lines.append(f"v{pin} {pin}_source 0 {pwl(pin_points(start[macro_pin], levels[macro_pin]))}")
+        lines.append(f"xdrive_{pin} {pin}_source 0 0 vio vio {pin} {DRIVER}")
+    return lines
+
+
 def alter(card, vdd):
     """An alter command that gives a pwl source of the fixture its levels at vdd."""
     name, _, rest = card.partition(" ")
@@ -102,10 +153,13 @@ def alter(card, vdd):
 
 
 def sources(code, vdd, trims):
-    """Alter commands for the trim sources alone, or for every other pwl source, at code and vdd."""
+    """Alter commands for the trim sources alone, or for the supplies and every other pin source, at code and vdd."""
     names = {f"v{pin}" for pin in TRIMS}
     cards = [line for line in fixture(schedule(), code) if line.startswith("v") and "pwl(" in line]
-    return [alter(card, vdd) for card in cards if (card.split()[0] in names) == trims]
+    commands = [alter(card, vdd) for card in cards if (card.split()[0] in names) == trims]
+    if trims:
+        return commands
+    return [f"alter @{name}[dc] = {vdd:g}" for name in SUPPLIES] + commands
 
 
 def indented(lines):
@@ -119,7 +173,7 @@ def search_block(code, vdd):
         level = (1 - SETTLED) * TESTER_VDD if high else SETTLED * TESTER_VDD
         checks.append((f"code{code}_read{k}", cycle_start(k + 1), "gt" if high else "lt", level))
     body = [*sources(code, TESTER_VDD, True), "run", wrapped(f"wrdata trim_code{code}.dat", VECTORS, len(VECTORS))]
-    body += [f"meas tran {name} find v(dout{BIT}) at={when:.4g}" for name, when, _, _ in checks]
+    body += [f"meas tran {name} find {OUTPUT} at={when:.4g}" for name, when, _, _ in checks]
     body.append("if " + " and ".join(f"{name} {sign} {level:.4g}" for name, _, sign, level in checks))
     passed = [f"let first = {code}"]
     if code <= LAST_FIRST_PASS:
@@ -141,7 +195,7 @@ def deck(header, netlist, vdd, temp):
         f".param vdd={TESTER_VDD}",
         "",
         f'.include "{netlist}"',
-        *(f'.include "{ROOT / level}"' for level in MACRO_LEVELS),
+        *(f'.include "{path}"' for path in circuit_includes()),
         "",
         *fixture(cycles, 0),
         "",
@@ -150,7 +204,7 @@ def deck(header, netlist, vdd, temp):
         ".control",
         *CONTROL_SETTINGS,
         "",
-        "* codes stay in this session and change by alter, because a reset expands the macro again",
+        "* codes change by alter within the session, because a reset expands the circuit again",
         "let first = -1",
         "",
     ]
@@ -202,14 +256,16 @@ def evaluate(waves, code, vdd):
     if held != code:
         raise BenchError(f"{waves.path}: the trim pins hold code {held}, not {code}")
     starts, ends = cycle_windows(waves, len(cycles), vdd / 2, PERIOD)
-    output = waves.at(f"v(dout{BIT})", ends)
+    output = waves.at(OUTPUT, ends)
+    sense_edges = waves.crossings(SENSE, vdd / 2)
 
     differentials, right = [], []
     for k in reads():
-        _, differential = sense_edge(waves, starts[k], ends[k], vdd / 2)
-        if differential is None:
+        sense = first_between(sense_edges, starts[k], ends[k])
+        if sense is None:
             raise BenchError(f"{waves.path}: the read in cycle {k} has no rising SAE edge")
-        differentials.append(differential * 1e3)
+        bitline, complement = (float(waves.at(name, sense)) for name in BITLINES)
+        differentials.append(abs(bitline - complement) * 1e3)
         high = cycles[k].data >> BIT & 1
         right.append(output[k] > (1 - SETTLED) * vdd if high else output[k] < SETTLED * vdd)
     primed, zero, repeat, one = right
@@ -219,9 +275,9 @@ def evaluate(waves, code, vdd):
 
 def load(folder, name, code, vdd):
     waves = read_wrdata(folder / f"{name}.dat")
-    level = supply_level(waves, {})
+    level = supply_level(waves, {}, "v(vio)")
     if abs(level - vdd) > 0.01 * vdd:
-        raise BenchError(f"{waves.path}: vddio settles at {level:.3f} V, not {vdd:g} V")
+        raise BenchError(f"{waves.path}: vio settles at {level:.3f} V, not {vdd:g} V")
     return evaluate(waves, code, vdd)
 
 

@@ -112,20 +112,20 @@ def cycle_windows(waves, count, threshold, period):
     return rises, ends
 
 
-def supply_level(waves, environment):
-    """The settled level of vddio, or else SIGNOFF_VDD."""
-    if "v(vddio)" in waves:
-        late = waves["v(vddio)"][waves.time >= waves.time[-1] / 2]
+def supply_level(waves, environment, name="v(vddio)"):
+    """The settled level of the supply in column name, or else SIGNOFF_VDD."""
+    if name in waves:
+        late = waves[name][waves.time >= waves.time[-1] / 2]
         level = float(np.median(late))
         if level < 0.5:
-            raise BenchError(f"{waves.path}: vddio settles at {level:.3f} V, so the supply never came up")
+            raise BenchError(f"{waves.path}: {name[2:-1]} settles at {level:.3f} V, so the supply never came up")
         return level
     if environment.get("SIGNOFF_VDD"):
         try:
             return float(environment["SIGNOFF_VDD"])
         except ValueError:
             raise BenchError(f"SIGNOFF_VDD is {environment['SIGNOFF_VDD']!r}, not a number") from None
-    raise BenchError(f"{waves.path}: no v(vddio) column and no SIGNOFF_VDD, so the supply is unknown")
+    raise BenchError(f"{waves.path}: no {name} column and no SIGNOFF_VDD, so the supply is unknown")
 
 
 def bitline_split(waves, when):

@@ -42,6 +42,7 @@ class Session:
         vdd = float(last(r"^\.param vdd=(\S+)", deck, header))
         self.sources = {name.lower(): levels(body, vdd)
                         for name, body in re.findall(r"^(v\w+) \S+ 0 pwl\(([^)]*)\)", deck, re.M)}
+        self.sources.update({name.lower(): [vdd] for name in re.findall(r"^(v\w+) \S+ 0 \{vdd\}$", deck, re.M)})
         self.fault, self.first_pass = fault, first_pass
         self.variables, self.code, self.runs = {}, None, 0
 
@@ -54,7 +55,7 @@ class Session:
     def run(self):
         self.runs += 1
         self.code = sum((max(self.sources[f"vtrim{bit}"]) > 0) << bit for bit in range(3))
-        vdd = max(self.sources["vddio"])
+        vdd = max(self.sources["vio"])
         print(f"Doing analysis at TEMP = {self.temp:f} and TNOM = 27.000000")
         if self.fault == "error_log":
             print("doAnalyses: TRAN:  Timestep too small; time = 1e-07, timestep = 1.25e-22")
@@ -64,7 +65,7 @@ class Session:
         trim_waves.trim_file(PLOT, code=self.code, vdd=vdd, pins=0 if self.fault == "stuck_code" else None,
                              read_zero=passes, read_one=passes, dv_zero_mv=40 + 20 * self.code,
                              dv_one_mv=50 + 20 * self.code,
-                             drop=["v(xdut.sae)"] if self.fault == "no_sense" else [])
+                             drop=["v(sae)"] if self.fault == "no_sense" else [])
         print("No. of Data Rows : 1000")
         return not (self.fault == "truncated" and self.runs == 1)
 
@@ -74,6 +75,8 @@ class Session:
             pass
         elif verb == "let":
             self.variables[words[1]] = float(self.value(line.split("=", 1)[1]))
+        elif verb == "alter" and words[1].endswith("[dc]"):
+            self.sources[words[1][1:-4].lower()] = [float(words[3])]
         elif verb == "alter":
             name = re.match(r"@(\w+)\[pwl\]", words[1]).group(1).lower()
             self.sources[name] = levels(line[line.index("[", line.index("=")) + 1:line.rindex("]")], 0)

@@ -2,22 +2,24 @@ import numpy as np
 
 import synthetic
 from wisrep_bench import trim
-from wisrep_bench.stimulus import RAMP
+
+# columns of the synthetic macro run under the names that the trim deck saves on the replica circuit
+NAMES = {"v(clk)": "v(clk)", "v(vddio)": "v(vio)", f"v(dout{trim.BIT})": trim.OUTPUT,
+         f"v(xdut.wl{trim.WORD})": f"v(wl{trim.WORD})", "v(xdut.sae)": trim.SENSE,
+         f"v(xdut.bl{trim.BIT})": trim.BITLINES[0], f"v(xdut.blb{trim.BIT})": trim.BITLINES[1]}
 
 
 def trim_file(path, code=3, vdd=1.62, pins=None, drop=(), **options):
-    """A trim run from synthetic.trim_file, with the trim pins held at code after the supply ramp."""
-    synthetic.trim_file(path, vdd=vdd, drop=drop, **options)
+    """A trim run from synthetic.trim_file, with the trim pins held at code from the start."""
+    synthetic.trim_file(path, vdd=vdd, **options)
     with open(path) as handle:
         names = handle.readline().split()
     table = np.loadtxt(path, skiprows=1, ndmin=2)
-    time = table[:, 0]
-    ramp = np.clip(time / RAMP, 0, 1) * vdd
     held = code if pins is None else pins
-    columns = [ramp * (held >> bit & 1) for bit in range(len(trim.PINS))]
-    kept = [(name, column) for name, column in zip(trim.PINS, columns) if name not in drop]
-    table = np.column_stack([table] + [column for _, column in kept])
+    columns = {NAMES[name]: table[:, k] for k, name in enumerate(names) if name in NAMES}
+    columns.update({name: np.full(len(table), vdd * (held >> bit & 1)) for bit, name in enumerate(trim.PINS)})
+    kept = [name for name in trim.VECTORS if name not in drop]
     with open(path, "w") as handle:
-        handle.write(" ".join(names + [name for name, _ in kept]) + "\n")
-        np.savetxt(handle, table, fmt="%.9e")
+        handle.write(" ".join(["time"] + kept) + "\n")
+        np.savetxt(handle, np.column_stack([table[:, 0]] + [columns[name] for name in kept]), fmt="%.9e")
     return path
