@@ -2,12 +2,12 @@
 # cases as corner:size, all four by default
 set -euo pipefail
 
-# shift on the gate of MNL in volts, between the replica bench's thresholds at codes 2 and 3 (doc/trim.rst),
-# set again whenever the sense amplifier, the replica or the control changes
-MID_SHIFT_SS=0.157
-MID_SHIFT_FF=0.153
+# shift on the gate of MNL in volts, halfway between the thresholds of codes 2 and 3 or above that of code 7
+# (doc/trim.rst), set again whenever the sense amplifier, the replica or the control changes
+MID_SHIFT_SS=0.169
+MID_SHIFT_FF=0.263
 BEYOND_SHIFT_SS=0.3
-BEYOND_SHIFT_FF=0.3
+BEYOND_SHIFT_FF=0.4
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 patch_file=tests/faults/trim_threshold_latch.patch
