@@ -98,7 +98,7 @@ PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff r
 |---|---|
 | `xschem/` | leaf cells: bitcell, replica_cell, precharge, replica_precharge, write_driver, sense_amp, dout_latch, dff, nand2, nand3, wl_driver, trim_load, write_bank, control |
 | `spice/` | column, row_decoder, replica_column and wisrep, with the estimated wire loads of the nets that each level owns |
-| `benches/` | ngspice decks: pattern (generated), snm, write_trip, offset, replica, write_margin, column_cells, and sense_resolve and replica_discharge for the drawn core |
+| `benches/` | ngspice decks: pattern (generated), snm, write_trip, offset, replica, write_margin, column_cells, and sense_resolve and replica_discharge for the drawn core, and `replica_circuit.spice`, the circuit that the replica and trim benches share |
 | `layout/` | the Magic Tcl script that draws the core |
 | `wisrep_bench/` | the pattern's stimulus and measurement, the trim procedure with its command bench, the step-control comparison, the supply breakdown and the spread of the replica mismatch run |
 | `signoff/` | the macro's configuration with the locked limits, the two configurations of the drawn core, and the pending list |
@@ -120,10 +120,14 @@ from the first to the last file of its run folder, was:
 | bench | tt | ss | ff | sf | fs | sum |
 |---|---|---|---|---|---|---|
 | pattern (66 cycles) | 1477 s | 1576 s | 1371 s | 1375 s | 1488 s | 7287 s |
-| trim (one session) | 325 s | 360 s | 314 s | 330 s | 339 s | 1668 s |
+| trim (one session, own runs, CPU time) | 159 s | 163 s | 125 s | 132 s | 152 s | 731 s |
 | replica (codes 0 and 4) | 115 s | 129 s | 124 s | 119 s | 128 s | 615 s |
 | write_margin | 35 s | 38 s | 34 s | 32 s | 39 s | 178 s |
 | snm, write_trip | 1 s or less | | | | | |
+
+The trim row does not come from that CI run, in which the search still simulated the whole macro and took 1668 s.
+It gives the user and system time of single runs of `signoff sim signoff/wisrep.toml trim --corner C` on commit
+32c0d0e, after the search moved to the replica testbench's circuit (`doc/trim.rst`).
 
 The 50 samples of `offset` at tt ran within about 200 s of wall time. Each pattern run simulates 1.38 us of the whole
 macro with the step following the truncation error at trtol=0.4, a largest step of 1 ns and device bypass, which
