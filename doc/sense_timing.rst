@@ -256,8 +256,8 @@ replica bench reads word 15 four times, and the pattern reads every word after a
      - 86.0 to 104.3
      - 87.8 to 106.3
 
-Both ends of the ranges agree within 4 mV at every corner. The trim search still runs on the macro, and can now move
-to the replica bench's circuit. The window terms above come from runs made before the cells were set.
+Both ends of the ranges agree within 4 mV at every corner, so the trim search runs on the replica testbench's
+circuit (``doc/trim.rst``). The window terms above come from runs made before the cells were set.
 
 Mismatch at the default code
 ----------------------------

@@ -1,8 +1,8 @@
 Step control
 ============
 
-The macro-level benches, ``pattern`` and ``trim``, simulate the whole macro in one ngspice transient and take
-their transient settings from ``control()`` in ``wisrep_bench/stimulus.py``. The accuracy of such a run is set by
+The ``pattern`` testbench simulates the whole macro in one ngspice transient and, like the ``trim`` testbench, takes
+its transient settings from ``control()`` in ``wisrep_bench/stimulus.py``. The accuracy of such a run is set by
 the truncation-error control (``trtol``) together with the largest step. The replica testbench takes the same
 settings in its own deck.
 

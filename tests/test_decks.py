@@ -362,7 +362,7 @@ def cell_contents(cell):
 
 def unknown_initial_nodes(deck):
     """Nodes of a deck's .ic lines that the project's netlists do not hold, since ngspice drops them unseen."""
-    lines = deck.read_text().splitlines()
+    lines = inlined(deck.read_text()).splitlines()
     top, top_nodes = instances(lines[1:]), element_nodes(joined(lines[1:]))
     unknown = []
     for path in re.findall(r"^\.ic\b.*$", "\n".join(joined(lines)), re.I | re.M):
@@ -380,7 +380,7 @@ def unknown_initial_nodes(deck):
     return unknown
 
 
-@pytest.mark.parametrize("name", ["write_margin", "column_cells"])
+@pytest.mark.parametrize("name", ["write_margin", "column_cells", "replica"])
 def test_initial_conditions_name_real_nodes(name):
     assert "\n.ic " in bench(name).read_text()
     assert unknown_initial_nodes(bench(name)) == []

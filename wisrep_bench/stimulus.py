@@ -159,7 +159,7 @@ def control(cycles, vectors, data_file, max_step=MAX_STEP, trtol=TRTOL, bypass=B
         options.append(".options bypass=1")
     return [
         wrapped(".save", vectors),
-        "* KLU factors the macro's matrix three times faster than the default solver",
+        "* KLU factored the macro's matrix three times faster than the default solver",
         *options,
         f".tran 20p {seconds(stop_time(cycles))} 0 {seconds(max_step)}",
         "",
