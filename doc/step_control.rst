@@ -1,26 +1,31 @@
 Step control
 ============
 
-The ``pattern`` testbench simulates the whole macro in one ngspice transient and, like the ``trim`` testbench, takes
-its transient settings from ``control()`` in ``wisrep_bench/stimulus.py``. The accuracy of such a run is set by
-the truncation-error control (``trtol``) together with the largest step. The replica testbench takes the same
-settings in its own deck.
+The ``pattern`` testbench simulates the whole macro in one ngspice transient. It and the ``trim`` and ``supply``
+testbenches take their transient settings from ``control()`` in ``wisrep_bench/stimulus.py``, and the pattern
+passes its own trtol. The accuracy of such a run is set by the truncation-error control (``trtol``) together with
+the largest step. The replica testbench writes its settings in its own deck.
 
-.. list-table:: Transient settings of the macro-level benches
+.. list-table:: Transient settings
    :header-rows: 1
 
    * - Setting
-     - Value
+     - ``pattern``
+     - ``trim``, ``supply``, ``replica``
    * - largest step
      - 1 ns
+     - 1 ns
    * - trtol
+     - 0.5
      - 0.4
    * - bypass
      - on
+     - on
    * - solver
      - KLU
+     - KLU
 
-A setting is taken into ``control()`` only when the step check below agrees with a reference run at every read.
+A setting is taken only when the step check below agrees with a reference run at every read.
 
 Step check
 ----------
@@ -176,6 +181,45 @@ and the timepoints gather within 4 ns of the rising clock edge and 3 ns of the f
 read or write follow one another. A shorter run (ten cycles, ss, same commit) that moved every input change from
 the falling clock edge to 1.5 ns after the rising one took as many timepoints (5797 against 5753), so the burst at
 the falling edge comes from the clock itself and not from the inputs.
+
+Fourth run
+----------
+
+The fourth run compared two more trials at ss, trtol=0.5 and trtol=0.6 with 1 ns steps and bypass, with the
+reference of the third run, on the same macro circuit (commit b106a52, which changes only the ``trim`` and
+``replica`` testbenches against a7f82e2). The trials were run by hand, each from a copy of the tree whose
+``benches/pattern.sp`` held the deck that ``step_control.deck()`` writes for the setting, through
+``signoff sim signoff/wisrep.toml pattern --corner ss -j 1``, and compared with ``step_control.collect()`` and
+``step_control.compare()``. Other simulations ran beside them.
+
+.. list-table:: Worst errors against the 20 ps reference of the third run, over the 19 reads
+   :header-rows: 1
+
+   * - Trial
+     - Differential (mV)
+     - CLK to DOUT (ps)
+     - Agrees
+     - Analysis time (s)
+     - Timepoints
+   * - trtol=0.5
+     - 2.1
+     - 4.2
+     - yes
+     - 727
+     - 21258
+   * - trtol=0.6
+     - 5.2
+     - 7.5
+     - no
+     - 697
+     - 19842
+
+On the drawn core trtol=0.5 agrees, where on the circuit of the first run it missed by up to 0.3 mV. It takes about
+a tenth fewer timepoints than trtol=0.4 (23696 in the third run's reltol trial, whose steps are those of 0.4), and
+the ``pattern`` testbench now runs at trtol=0.5. The ``trim`` and ``supply`` testbenches keep 0.4 from
+``control()``, because no step check was run on them at 0.5. The check ran before the sense amplifier and register
+changes of the supply-current work, so ``make step-check`` must be run again on the circuit that follows them; its
+trials are now the pattern's setting, 0.4 and 0.6.
 
 An earlier check, on a state of the control and sense amplifier that misread at ss, compared trtol=1 with 1 ns
 steps against the same reference and found DOUT 13 to 20 ps early on reads after reads. That state is gone, and

@@ -185,7 +185,7 @@ def test_supplies_ramp_to_vdd():
 def test_run_settings():
     assert "set num_threads=1" in DECK
     assert re.search(r"(?m)^\.tran 20p 1381n 0 1n$", DECK)
-    assert re.search(r"(?m)^\.options trtol=0.4$", DECK)
+    assert re.search(r"(?m)^\.options trtol=0.5$", DECK)
     assert re.search(r"(?m)^\.options bypass=1$", DECK)
     assert re.search(r"(?m)^wrdata pattern\.dat ", DECK)
     for vector in pattern.vectors():

@@ -1,6 +1,6 @@
 import sys
 
-from .stimulus import BITS, BYPASS, DEFAULT_TRIM, MACRO_LEVELS, MAX_STEP, TRTOL, WORDS, Cycle, control, fixture
+from .stimulus import BITS, BYPASS, DEFAULT_TRIM, MACRO_LEVELS, MAX_STEP, WORDS, Cycle, control, fixture
 
 DATA_FILE = "pattern.dat"
 MASK = (1 << BITS) - 1
@@ -8,6 +8,8 @@ MASK = (1 << BITS) - 1
 SENSED_BITS = (6, 9, 15)
 # the supply current is averaged over this phase, in which writes and reads alternate
 SUPPLY_PHASE = 3
+# looser than control()'s 0.4, checked on the pattern alone against a 20 ps reference at ss (doc/step_control.rst)
+TRTOL = 0.5
 
 
 def word_data(word):

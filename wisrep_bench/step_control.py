@@ -36,10 +36,8 @@ class Setting:
 
 
 REFERENCE = Setting("reference", 20e-12)
-# reltol enters the truncation tolerance as a product with trtol, so trtol=0.2 at reltol=2e-3 keeps the
-# steps of trtol=0.4 and loosens only the Newton iterations and the bypass
-TRIALS = (Setting("gear", 1e-9, 0.4, True, ("method=gear",)), Setting("reltol", 1e-9, 0.2, True, ("reltol=2e-3",)),
-          Setting("gearloose", 1e-9, 1, True, ("method=gear",)))
+TRIALS = (Setting("pattern", pattern.MAX_STEP, pattern.TRTOL, True), Setting("control", 1e-9, 0.4, True),
+          Setting("loose", 1e-9, 0.6, True))
 
 
 @dataclasses.dataclass
