@@ -37,7 +37,7 @@ xc14 bl blb 0 vdd 0 bitcell
 xc15 bl blb 0 vdd 0 bitcell
 xpre bl blb preb vdd precharge
 xwd bl blb 0 wen vdd 0 write_driver
-xsa bl blb sae sa sab vdd 0 sense_amp
+xsa bl blb sae strobe sa sab vdd 0 sense_amp
 xdl sa sab strobe dout vdd 0 dout_latch
 xload dout 0 0 vdd vdd doutb sky130_fd_sc_hd__inv_1
 cdout dout 0 10f

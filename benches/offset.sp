@@ -17,13 +17,13 @@ cblb blb 0 30f
 ibl bl 0 pwl(0 0 0.5n 0 0.51n {idraw * (abs(dv) + dv) / 2} 1.5n {idraw * (abs(dv) + dv) / 2} 1.51n 0)
 iblb blb 0 pwl(0 0 0.5n 0 0.51n {idraw * (abs(dv) - dv) / 2} 1.5n {idraw * (abs(dv) - dv) / 2} 1.51n 0)
 
-* SAE from a 100 ps edge through the resistance of its driver, and the read strobe from a kit buffer
+* SAE from a 100 ps edge through the resistance of its driver, and the tail and read strobe from a kit buffer
 vsaein saein 0 pwl(0 0 1.7n 0 1.8n {vdd})
 rsae saein sae 2k
 vstrobein strobein 0 pwl(0 0 2.2n 0 2.25n {vdd})
 xbstrobe strobein 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 
-xsa bl blb sae sa sab vdd 0 sense_amp
+xsa bl blb sae strobe sa sab vdd 0 sense_amp
 xdl sa sab strobe dout vdd 0 dout_latch
 xload dout 0 0 vdd vdd doutb sky130_fd_sc_hd__inv_1
 cdout dout 0 10f

@@ -74,21 +74,21 @@ xwl15load11 vdd vdd wl15 vdd 0 bitcell
 xwl15load12 vdd vdd wl15 vdd 0 bitcell
 xwl15load13 vdd vdd wl15 vdd 0 bitcell
 xwl15load14 vdd vdd wl15 vdd 0 bitcell
-xsaload0 vdd vdd sae sal0 salb0 vdd 0 sense_amp
-xsaload1 vdd vdd sae sal1 salb1 vdd 0 sense_amp
-xsaload2 vdd vdd sae sal2 salb2 vdd 0 sense_amp
-xsaload3 vdd vdd sae sal3 salb3 vdd 0 sense_amp
-xsaload4 vdd vdd sae sal4 salb4 vdd 0 sense_amp
-xsaload5 vdd vdd sae sal5 salb5 vdd 0 sense_amp
-xsaload6 vdd vdd sae sal6 salb6 vdd 0 sense_amp
-xsaload7 vdd vdd sae sal7 salb7 vdd 0 sense_amp
-xsaload8 vdd vdd sae sal8 salb8 vdd 0 sense_amp
-xsaload9 vdd vdd sae sal9 salb9 vdd 0 sense_amp
-xsaload10 vdd vdd sae sal10 salb10 vdd 0 sense_amp
-xsaload11 vdd vdd sae sal11 salb11 vdd 0 sense_amp
-xsaload12 vdd vdd sae sal12 salb12 vdd 0 sense_amp
-xsaload13 vdd vdd sae sal13 salb13 vdd 0 sense_amp
-xsaload14 vdd vdd sae sal14 salb14 vdd 0 sense_amp
+xsaload0 vdd vdd sae strobe sal0 salb0 vdd 0 sense_amp
+xsaload1 vdd vdd sae strobe sal1 salb1 vdd 0 sense_amp
+xsaload2 vdd vdd sae strobe sal2 salb2 vdd 0 sense_amp
+xsaload3 vdd vdd sae strobe sal3 salb3 vdd 0 sense_amp
+xsaload4 vdd vdd sae strobe sal4 salb4 vdd 0 sense_amp
+xsaload5 vdd vdd sae strobe sal5 salb5 vdd 0 sense_amp
+xsaload6 vdd vdd sae strobe sal6 salb6 vdd 0 sense_amp
+xsaload7 vdd vdd sae strobe sal7 salb7 vdd 0 sense_amp
+xsaload8 vdd vdd sae strobe sal8 salb8 vdd 0 sense_amp
+xsaload9 vdd vdd sae strobe sal9 salb9 vdd 0 sense_amp
+xsaload10 vdd vdd sae strobe sal10 salb10 vdd 0 sense_amp
+xsaload11 vdd vdd sae strobe sal11 salb11 vdd 0 sense_amp
+xsaload12 vdd vdd sae strobe sal12 salb12 vdd 0 sense_amp
+xsaload13 vdd vdd sae strobe sal13 salb13 vdd 0 sense_amp
+xsaload14 vdd vdd sae strobe sal14 salb14 vdd 0 sense_amp
 xoutload0 vdd vdd strobe outl0 vdd 0 dout_latch
 xoutload1 vdd vdd strobe outl1 vdd 0 dout_latch
 xoutload2 vdd vdd strobe outl2 vdd 0 dout_latch

@@ -12,15 +12,17 @@ rblb blbsource blb 2k
 cbl bl 0 30f
 cblb blb 0 30f
 
-* enable from a 100 ps edge through 2k
+* enables from 100 ps edges through 2k, the tail 200 ps after the isolation
 vsae saesource 0 pwl(0 0 1.5n 0 1.6n {vdd})
 rsae saesource sae 2k
+vsaet saetsource 0 pwl(0 0 1.7n 0 1.8n {vdd})
+rsaet saetsource saet 2k
 
 * output latch inputs
 csa sa 0 5f
 csab sab 0 5f
 
-xsa bl blb sae sa sab vdd 0 sense_amp
+xsa bl blb sae saet sa sab vdd 0 sense_amp
 
 * resolved_pct is the worse of the two splits, as a signed share of VDD: negative when a split resolves the wrong way
 .control

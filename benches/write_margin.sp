@@ -51,7 +51,7 @@ xwl15load14 vdd vdd wl15 vdd 0 bitcell
 csae sae 0 87f
 cpreb preb 0 60f
 cwen wen 0 60f
-cstrobe strobe 0 30f
+cstrobe strobe 0 82f
 xload dout 0 0 vio vio doutb sky130_fd_sc_hd__inv_1
 cload dout 0 10f
 

@@ -7,10 +7,10 @@ set sa_latch_p_w 2
 set sa_latch_p_l 0.3
 set sa_tail_w 2
 set sa_tail_l 0.15
-set sa_chain_p_w {0.84 1.68 0.84 1.68}
-set sa_chain_n_w {0.42 0.84 0.42 0.84}
+set sa_chain_p_w {0.84 1.68}
+set sa_chain_n_w {0.42 0.84}
 set sa_chain_l 0.15
-set sa_chain_nets {saen saei saem saet}
+set sa_chain_nets {saen saei}
 
 set cell_pd_w 0.84
 set cell_pd_l 0.15
@@ -264,7 +264,7 @@ proc p_tracks {rail nets} {
     return [expr {$y - 0.5 + 0.2}]
 }
 
-# sense amplifier, mirrored about x = 0 with the tail on the axis, and its enable chain to the right
+# sense amplifier, mirrored about x = 0 with the tail on the axis, and its isolation chain to the right
 proc sense_amp {} {
     global sa_iso_w sa_iso_l sa_latch_n_w sa_latch_n_l sa_latch_p_w sa_latch_p_l sa_tail_w sa_tail_l
     global sa_chain_p_w sa_chain_n_w sa_chain_l sa_chain_nets
@@ -297,7 +297,7 @@ proc sense_amp {} {
         lappend p_devices [list mpe$i [lindex $sa_chain_p_w $i] $sa_chain_l] [list gap $chain_gap]
         lappend n_devices [list mne$i [lindex $sa_chain_n_w $i] $sa_chain_l] [list gap $chain_gap]
     }
-    set gate_tracks [concat [lrange $sa_chain_nets end-1 end] {sa sab sae} [lrange $sa_chain_nets 0 end-2]]
+    set gate_tracks [concat {spare saet sa sab sae} $sa_chain_nets]
     lassign [frame {latch tail out} [lrange $p_devices 0 end-1] [lrange $n_devices 0 end-1] $gate_tracks \
         [expr {-$n_half}] [expr {-$p_half}]] n_rail p_rail
     set top [p_tracks $p_rail {latch bitline out}]
@@ -359,21 +359,21 @@ proc sense_amp {} {
     }
     hwire m1 $::track(g.sae) [lindex $::term(mpe0.g) 0] $right
 
-    # isolation gates on the second stage, tail on the last
-    set isolation [lindex $sa_chain_nets 1]
-    set tail [lindex $sa_chain_nets end]
+    # isolation gates on the last stage, tail on its own enable
+    set isolation [lindex $sa_chain_nets end]
     foreach inst {mil mir} {connect $inst.g $::track(g.$isolation)}
-    connect mtail.g $::track(g.$tail)
+    connect mtail.g $::track(g.saet)
     hwire m1 $::track(g.$isolation) [lindex $::term(mil.g) 0] $column($isolation)
-    hwire m1 $::track(g.$tail) [lindex $::term(mtail.g) 0] $column($tail)
+    hwire m1 $::track(g.saet) [lindex $::term(mtail.g) 0] $right
 
     pin BL m1 $left $::track(p.bitline) 1
     pin BLB m1 $right $::track(p.bitline) 2
     pin SAE m1 $right $::track(g.sae) 3
-    pin SA m2 [expr {-$edge}] $::track(g.sa) 4
-    pin SAB m2 $edge $::track(g.sab) 5
-    pin VDD m1 $left $p_rail 6
-    pin VSS m1 $left $n_rail 7
+    pin SAET m1 $right $::track(g.saet) 4
+    pin SA m2 [expr {-$edge}] $::track(g.sa) 5
+    pin SAB m2 $edge $::track(g.sab) 6
+    pin VDD m1 $left $p_rail 7
+    pin VSS m1 $left $n_rail 8
 }
 
 # replica cell and its dummy, with RBL, WL, VDD and VSS columns that join when cells are stacked

@@ -18,7 +18,7 @@ xcell15 BL BLB WL15 VDD VSS bitcell
 
 xpre BL BLB PREB VDD precharge
 xwrite BL BLB D WEN VDD VSS write_driver
-xsense BL BLB SAE SA SAB VDD VSS sense_amp
+xsense BL BLB SAE STROBE SA SAB VDD VSS sense_amp
 xout SA SAB STROBE DOUT VDD VSS dout_latch
 
 * bitline wire, about 80 um of metal2 over the cells and periphery

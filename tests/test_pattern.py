@@ -230,5 +230,5 @@ def test_saved_sense_nodes_are_nets_of_the_netlist():
     top, column = instances("wisrep.spice"), instances("column.spice")
     for bit in (6, 9, 15):
         assert top[f"xcol{bit}"][-1] == "column"
-    assert column["xsense"][4:6] == ["SA", "SAB"] and column["xsense"][-1] == "sense_amp"
+    assert column["xsense"][5:7] == ["SA", "SAB"] and column["xsense"][-1] == "sense_amp"
     assert "STROBE" in top["xctl"] and "STROBE" not in top[".subckt"]

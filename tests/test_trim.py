@@ -378,6 +378,6 @@ def test_threshold_patch_applies_to_bit_15_alone(tmp_path):
     assert shifted == ["xcol15"]
     column = (tmp_path / "spice" / "column.spice").read_text()
     assert re.search(r"^\.param latch_shift=\S+$", column, re.M)
-    assert re.search(r"^xsense BL BLB SAE SA SAB VDD VSS sense_amp_shifted$", column, re.M)
+    assert re.search(r"^xsense BL BLB SAE STROBE SA SAB VDD VSS sense_amp_shifted$", column, re.M)
     assert re.search(r"^XMNL SA SAB_SHIFTED TAIL VSS sky130_fd_pr__nfet_01v8 ", column, re.M)
     assert re.search(r"^vshift SAB SAB_SHIFTED \{latch_shift\}$", column, re.M)

@@ -7,6 +7,7 @@ E {}
 C {devices/iopin.sym} 40 -380 0 0 {name=p1 lab=BL}
 C {devices/iopin.sym} 40 -340 0 0 {name=p2 lab=BLB}
 C {devices/ipin.sym} 40 -300 0 0 {name=p3 lab=SAE}
+C {devices/ipin.sym} 40 -280 0 0 {name=p8 lab=SAET}
 C {devices/iopin.sym} 40 -260 0 0 {name=p4 lab=SA}
 C {devices/iopin.sym} 40 -220 0 0 {name=p5 lab=SAB}
 C {devices/iopin.sym} 40 -180 0 0 {name=p6 lab=VDD}
@@ -48,7 +49,7 @@ C {devices/lab_pin.sym} 1260 170 0 1 {name=l25 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l26 sig_type=std_logic lab=SAET}
 C {devices/lab_pin.sym} 1260 230 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1260 200 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {tail two stages after the isolation is off} 1300 240 0 0 0.2 0.2 {}
+T {tail on its own enable from the control, which rises after the isolation is off} 1300 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MPE1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l29 sig_type=std_logic lab=SAEN}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l30 sig_type=std_logic lab=SAE}
@@ -69,23 +70,3 @@ C {devices/lab_pin.sym} 1780 370 0 1 {name=l41 sig_type=std_logic lab=SAEI}
 C {devices/lab_pin.sym} 1740 400 0 0 {name=l42 sig_type=std_logic lab=SAEN}
 C {devices/lab_pin.sym} 1780 430 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1780 400 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MPE3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 630 0 1 {name=l45 sig_type=std_logic lab=SAEM}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l46 sig_type=std_logic lab=SAEI}
-C {devices/lab_pin.sym} 220 570 0 1 {name=l47 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 220 600 0 1 {name=l48 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=MNE3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 570 0 1 {name=l49 sig_type=std_logic lab=SAEM}
-C {devices/lab_pin.sym} 700 600 0 0 {name=l50 sig_type=std_logic lab=SAEI}
-C {devices/lab_pin.sym} 740 630 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 740 600 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 600 0 0 {name=MPE4 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 630 0 1 {name=l53 sig_type=std_logic lab=SAET}
-C {devices/lab_pin.sym} 1220 600 0 0 {name=l54 sig_type=std_logic lab=SAEM}
-C {devices/lab_pin.sym} 1260 570 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1260 600 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 600 0 0 {name=MNE4 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 570 0 1 {name=l57 sig_type=std_logic lab=SAET}
-C {devices/lab_pin.sym} 1740 600 0 0 {name=l58 sig_type=std_logic lab=SAEM}
-C {devices/lab_pin.sym} 1780 630 0 1 {name=l59 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1780 600 0 1 {name=l60 sig_type=std_logic lab=VSS}

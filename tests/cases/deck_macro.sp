@@ -112,7 +112,7 @@ rqb qbset qb 1k
 .ends far_cell
 
 * saei rises about 260 ps after sae, and the latch resolves about 100 ps later
-.subckt sense_amp bl blb sae sa sab vdd vss
+.subckt sense_amp bl blb sae saet sa sab vdd vss
 rsaed sae saed 10k
 csaed saed vss 30f
 bsaei saei vss v = v(vdd) * min(max((v(saed) - 0.4*v(vdd)) / (0.2*v(vdd)), 0), 1)
@@ -175,6 +175,6 @@ xcell12 bl blb wl12 vdd vss bitcell
 xcell13 bl blb wl13 vdd vss bitcell
 xcell14 bl blb wl14 vdd vss bitcell
 xcell15 bl blb wl15 vdd vss far_cell
-xsense bl blb sae sa sab vdd vss sense_amp
+xsense bl blb sae strobe sa sab vdd vss sense_amp
 xout sa sab strobe dout vdd vss dout_latch
 .ends column

@@ -13,10 +13,10 @@ bbl vdd bl i = v(vdd, bl) * (1 - v(preb)/v(vdd)) / 1k
 bblb vdd blb i = v(vdd, blb) * (1 - v(preb)/v(vdd)) / 1k
 .ends precharge
 
-* comparator: after sae, sa falls once blb - bl exceeds sa_offset, and the outputs part by sa_swing of vdd
-.subckt sense_amp bl blb sae sa sab vdd vss
-bsa sa vss v = v(vdd) * (1 - {sa_swing} * v(sae)/v(vdd) * (1 - tanh(100*(v(bl) - v(blb) + {sa_offset})))/2)
-bsab sab vss v = v(vdd) * (1 - {sa_swing} * v(sae)/v(vdd) * (1 + tanh(100*(v(bl) - v(blb) + {sa_offset})))/2)
+* comparator: once the tail enable saet rises, sa falls if blb - bl exceeds sa_offset, and the outputs part by sa_swing of vdd
+.subckt sense_amp bl blb sae saet sa sab vdd vss
+bsa sa vss v = v(vdd) * (1 - {sa_swing} * v(saet)/v(vdd) * (1 - tanh(100*(v(bl) - v(blb) + {sa_offset})))/2)
+bsab sab vss v = v(vdd) * (1 - {sa_swing} * v(saet)/v(vdd) * (1 + tanh(100*(v(bl) - v(blb) + {sa_offset})))/2)
 .ends sense_amp
 
 .subckt dout_latch sa sab strobe dout vdd vss
