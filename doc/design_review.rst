@@ -115,8 +115,8 @@ finding whose part is not built yet is listed in ``signoff/pending`` and says so
      - At ss the latch nodes received almost none of the bitline differential, and the latch stayed
        metastable for about 2 ns, so even words read as their complement.
      - Serious
-     - The sense amplifier delays SAE by two inverters to its isolation gates and by two more to its tail, and
-       the isolation devices are 2.0/0.15. The pattern bench prints the differential signed and saves SA, SAB
+     - The sense amplifier delays SAE by two inverters to its isolation gates, its tail follows STROBE three
+       gates after SAE, and the isolation devices are 2.0/0.15. The pattern bench prints the differential signed and saves SA, SAB
        and STROBE of bits 6, 9 and 15 (``doc/failures/slow_corner_sweep_reads.rst``).
      - ``pattern`` at every corner, with no bit error on the schematic; ``replica`` prints ``latch_code*_mv``
        at the rise of SAEI; ``tests/test_pattern_post.py`` and ``tests/test_decks.py`` check the sign for both
@@ -128,7 +128,7 @@ finding whose part is not built yet is listed in ``signoff/pending`` and says so
      - Both fixes were simulated. Firing WL and RWL together gave 940 to 970 mV at tt
        (``doc/failures/sense_window_without_advance.rst``), so the RWL advance stays, and its copy of the trip-to-SAE chain
        now has the same gates and sizes and drives the input gates of 16 sense amplifiers. With the core drawn,
-       its long-channel pair also drives a 3.4 um MIM, so that the advance grows at ss as the extracted replica
+       its long-channel pair also drives a 3.3 um MIM, so that the advance grows at ss as the extracted replica
        wordline and bitline do (``doc/failures/extracted_replica_bitline.rst``). The window terms are in
        ``doc/sense_timing.rst``.
      - Rows ``dv_default`` (87.8 to 170.0 mV over the five corners with the core extracted) and ``dv_trimmed``;

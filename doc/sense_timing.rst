@@ -6,15 +6,15 @@ replica cells discharge RBL, whose load is the replica column and the trim units
 crosses the threshold of the trip gate, the trip latch sets, SAE rises and the wordline enable falls. The
 wordline itself leads from CKD2, which follows CKD through a copy of the chain from the trip gate to SAE: a nand2
 with tied inputs, the two latch NOR gates, two inverters, a long-channel pair (0.84/0.30 and 0.42/0.30) loaded by
-a 3.4 um MIM capacitor, the nand3 and the SAE driver, loading CKD2 with the input gates of 16 sense amplifiers and
+a 3.3 um MIM capacitor, the nand3 and the SAE driver, loading CKD2 with the input gates of 16 sense amplifiers and
 a MIM capacitor for the SAE wire. The copy cancels the trip-to-SAE delay, so the window from the wordline to SAE
 is the replica's discharge time less the delay of the loaded pair, and the differential at SAE is
 
     dv = I_cell * (t_replica(code) - t_pair + t_error) / C_BL
 
 where t_error is what is left of the trip-to-SAE chain after the copy. The sense amplifier delays SAE by two
-inverters to its isolation gates and by two more to its tail, so the latch takes the differential that the
-bitlines hold just after SAE.
+inverters to its isolation gates, and its tail is driven by STROBE, which the control raises three gates after
+SAE, so the latch takes the differential that the bitlines hold just after SAE.
 
 Window terms
 ------------
