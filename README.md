@@ -96,7 +96,7 @@ PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff r
 
 | folder | contents |
 |---|---|
-| `xschem/` | the leaf cells (bitcell, replica_cell, precharge, replica_precharge, write_driver, sense_amp, dout_latch, dff, clock_gate, nand2, nand3, wl_driver, trim_load, write_bank and control) |
+| `xschem/` | leaf cells: bitcell, replica_cell, precharge, replica_precharge, write_driver, sense_amp, dout_latch, dff, nand2, nand3, wl_driver, trim_load, write_bank, control |
 | `spice/` | column, row_decoder, replica_column and wisrep, with the estimated wire loads of the nets that each level owns |
 | `benches/` | ngspice decks: pattern (generated), snm, write_trip, offset, replica, write_margin, column_cells, and sense_resolve and replica_discharge for the drawn core |
 | `layout/` | the Magic Tcl script that draws the core |
