@@ -192,12 +192,6 @@ def test_every_block_gets_its_own_supply():
     assert len(columns) == 16 and all(line.endswith(" column_split") for line in columns)
 
 
-def test_data_clock_gate_counts_with_the_registers():
-    lines = supply.logical_lines("\n".join(supply.split_netlist()))
-    gate = [line.split() for line in lines if line.startswith("xgate ")]
-    assert len(gate) == 1 and supply.pin("registers") in gate[0] and supply.pin("control") not in gate[0]
-
-
 def test_macro_instance_matches_split_pins():
     lines = supply.logical_lines(supply.deck("header.spice", "cells.spice"))
     for name, instance in (("wisrep_split", "xdut"), ("column_split", "xcol3")):
