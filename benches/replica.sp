@@ -29,30 +29,28 @@ xbt2 t2s 0 0 vio vio trim2 sky130_fd_sc_hd__buf_2
 * registered enables, as in the macro, so the trim and bank units switch when they do there
 xregcs csb ckb csq en vdd 0 dff
 xregwe web ckb weq wr vdd 0 dff
-* the other 20 registers and the clock wires, as loads on CKB and on the data clock
+* the other 20 registers and the clock wire, as loads on CKB
 xrega0 0 ckb qa0 qan0 vdd 0 dff
 xrega1 0 ckb qa1 qan1 vdd 0 dff
 xrega2 0 ckb qa2 qan2 vdd 0 dff
 xrega3 0 ckb qa3 qan3 vdd 0 dff
-xgate web ckb ckw vdd 0 clock_gate
-xregd0 0 ckw qd0 qdn0 vdd 0 dff
-xregd1 0 ckw qd1 qdn1 vdd 0 dff
-xregd2 0 ckw qd2 qdn2 vdd 0 dff
-xregd3 0 ckw qd3 qdn3 vdd 0 dff
-xregd4 0 ckw qd4 qdn4 vdd 0 dff
-xregd5 0 ckw qd5 qdn5 vdd 0 dff
-xregd6 0 ckw qd6 qdn6 vdd 0 dff
-xregd7 0 ckw qd7 qdn7 vdd 0 dff
-xregd8 0 ckw qd8 qdn8 vdd 0 dff
-xregd9 0 ckw qd9 qdn9 vdd 0 dff
-xregd10 0 ckw qd10 qdn10 vdd 0 dff
-xregd11 0 ckw qd11 qdn11 vdd 0 dff
-xregd12 0 ckw qd12 qdn12 vdd 0 dff
-xregd13 0 ckw qd13 qdn13 vdd 0 dff
-xregd14 0 ckw qd14 qdn14 vdd 0 dff
-xregd15 0 ckw qd15 qdn15 vdd 0 dff
+xregd0 0 ckb qd0 qdn0 vdd 0 dff
+xregd1 0 ckb qd1 qdn1 vdd 0 dff
+xregd2 0 ckb qd2 qdn2 vdd 0 dff
+xregd3 0 ckb qd3 qdn3 vdd 0 dff
+xregd4 0 ckb qd4 qdn4 vdd 0 dff
+xregd5 0 ckb qd5 qdn5 vdd 0 dff
+xregd6 0 ckb qd6 qdn6 vdd 0 dff
+xregd7 0 ckb qd7 qdn7 vdd 0 dff
+xregd8 0 ckb qd8 qdn8 vdd 0 dff
+xregd9 0 ckb qd9 qdn9 vdd 0 dff
+xregd10 0 ckb qd10 qdn10 vdd 0 dff
+xregd11 0 ckb qd11 qdn11 vdd 0 dff
+xregd12 0 ckb qd12 qdn12 vdd 0 dff
+xregd13 0 ckb qd13 qdn13 vdd 0 dff
+xregd14 0 ckb qd14 qdn14 vdd 0 dff
+xregd15 0 ckb qd15 qdn15 vdd 0 dff
 cckb ckb 0 20f
-cckw ckw 0 12f
 
 * device under test: control, decoder at word 15, replica column, critical column
 xctl clk en wr trip ckb preb wen wlen rwlen rblpreb sae strobe vdd 0 control

@@ -8,25 +8,22 @@ xrega0 ADDR0 CKB A0 A0N VDD VSS dff
 xrega1 ADDR1 CKB A1 A1N VDD VSS dff
 xrega2 ADDR2 CKB A2 A2N VDD VSS dff
 xrega3 ADDR3 CKB A3 A3N VDD VSS dff
-
-* data registers, whose clock pulses in writes alone
-xgate WEB CKB CKW VDD VSS clock_gate
-xregd0 DIN0 CKW D0 D0N VDD VSS dff
-xregd1 DIN1 CKW D1 D1N VDD VSS dff
-xregd2 DIN2 CKW D2 D2N VDD VSS dff
-xregd3 DIN3 CKW D3 D3N VDD VSS dff
-xregd4 DIN4 CKW D4 D4N VDD VSS dff
-xregd5 DIN5 CKW D5 D5N VDD VSS dff
-xregd6 DIN6 CKW D6 D6N VDD VSS dff
-xregd7 DIN7 CKW D7 D7N VDD VSS dff
-xregd8 DIN8 CKW D8 D8N VDD VSS dff
-xregd9 DIN9 CKW D9 D9N VDD VSS dff
-xregd10 DIN10 CKW D10 D10N VDD VSS dff
-xregd11 DIN11 CKW D11 D11N VDD VSS dff
-xregd12 DIN12 CKW D12 D12N VDD VSS dff
-xregd13 DIN13 CKW D13 D13N VDD VSS dff
-xregd14 DIN14 CKW D14 D14N VDD VSS dff
-xregd15 DIN15 CKW D15 D15N VDD VSS dff
+xregd0 DIN0 CKB D0 D0N VDD VSS dff
+xregd1 DIN1 CKB D1 D1N VDD VSS dff
+xregd2 DIN2 CKB D2 D2N VDD VSS dff
+xregd3 DIN3 CKB D3 D3N VDD VSS dff
+xregd4 DIN4 CKB D4 D4N VDD VSS dff
+xregd5 DIN5 CKB D5 D5N VDD VSS dff
+xregd6 DIN6 CKB D6 D6N VDD VSS dff
+xregd7 DIN7 CKB D7 D7N VDD VSS dff
+xregd8 DIN8 CKB D8 D8N VDD VSS dff
+xregd9 DIN9 CKB D9 D9N VDD VSS dff
+xregd10 DIN10 CKB D10 D10N VDD VSS dff
+xregd11 DIN11 CKB D11 D11N VDD VSS dff
+xregd12 DIN12 CKB D12 D12N VDD VSS dff
+xregd13 DIN13 CKB D13 D13N VDD VSS dff
+xregd14 DIN14 CKB D14 D14N VDD VSS dff
+xregd15 DIN15 CKB D15 D15N VDD VSS dff
 
 xdec A0 A0N A1 A1N A2 A2N A3 A3N WLEN RWLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDD VSS row_decoder
 xrep RBL RWL TRIM0 TRIM1 TRIM2 WR RBLPREB TRIP VDD VSS replica_column
@@ -56,5 +53,4 @@ cwen WEN VSS 12f
 cstrobe STROBE VSS 12f
 * register clock tree
 cckb CKB VSS 20f
-cckw CKW VSS 12f
 .ends wisrep

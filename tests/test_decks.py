@@ -286,20 +286,17 @@ def test_replica_failed_measure_fails(tmp_path):
 
 
 def register_clock_load(lines):
-    """Register clock pins, data clock gates and wire capacitors on CKB and CKW."""
+    """Register clock pins and wire capacitors on CKB."""
     rows = [line.lower().split() for line in joined(lines)]
     registers = sum(1 for words in rows if len(words) > 2 and words[0][0] == "x" and words[-1] == "dff"
-                    and words[2] in ("ckb", "ckw"))
-    gates = sum(1 for words in rows if len(words) > 3 and words[0][0] == "x" and words[-1] == "clock_gate"
-                and words[2] == "ckb" and words[3] == "ckw")
-    wires = sorted(words[3] for words in rows if len(words) > 3 and words[0][0] == "c" and words[1] in ("ckb", "ckw"))
-    return registers, gates, wires
+                    and words[2] == "ckb")
+    wires = sorted(words[3] for words in rows if len(words) > 3 and words[0][0] == "c" and "ckb" in words[1:3])
+    return registers, wires
 
 
 def test_register_clock_load_counts_pins_and_wire():
     assert register_clock_load(["xa d ckb q qn vdd 0 dff", "xb d clk q qn vdd 0 dff", "cckb ckb 0 20f",
-                                "cx x 0 5f", "xc a b ckb c d nand2", "xd d ckw q qn vdd 0 dff",
-                                "xg web ckb ckw vdd 0 clock_gate", "cckw ckw 0 12f"]) == (2, 1, ["12f", "20f"])
+                                "cx x 0 5f", "xc a b ckb c d nand2"]) == (1, ["20f"])
 
 
 # Control starts its delay chain from CKB, so the bench must load CKB as the macro does. In a schematic run of the

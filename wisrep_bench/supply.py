@@ -14,7 +14,7 @@ from .trim import LOG_ERRORS, check_log, run_session
 from .waves import BenchError, cycle_windows, read_wrdata, supply_level
 
 # macro instances by block, and the column's own sub-blocks, which share one supply across all 16 columns
-MACRO = ("wisrep", "wisrep_split", [("control", r"xctl"), ("registers", r"xreg\w+|xgate"),
+MACRO = ("wisrep", "wisrep_split", [("control", r"xctl"), ("registers", r"xreg\w+"),
                                     ("decoder", r"xdec"), ("replica", r"xrep")])
 COLUMN = ("column", "column_split", [("precharge", r"xpre"), ("write_driver", r"xwrite"),
                                      ("sense_amp", r"xsense"), ("output_latch", r"xout"),

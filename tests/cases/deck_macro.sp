@@ -25,11 +25,6 @@ bq q vss v = v(s)
 bqn qn vss v = v(vdd) - v(s)
 .ends dff
 
-* data clock gate: the clock while web is low
-.subckt clock_gate web ckb ckw vdd vss
-bckw ckw vss v = v(ckb) * (1 - v(web)/v(vdd))
-.ends clock_gate
-
 * every cycle starts 10 ns after the one before and a few ps later again, so a figure taken from the wrong cycle
 * or the wrong edge differs from the scripted one
 
