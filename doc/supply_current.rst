@@ -49,7 +49,8 @@ no block, or if a block has no instance.
 Schedule
 --------
 
-The testbench reuses the pattern's fixture, clock and transient settings (50 MHz, 50 ps largest step, KLU). After one
+The testbench reuses the pattern's fixture, clock and transient settings (50 MHz, trtol=0.4, a largest step of 1 ns,
+device bypass and KLU). After one
 idle cycle, word 5 is written with 0xAAAA and read once. Four pairs of a write and a read of word 5 follow, with the
 data alternating between 0x5555 and 0xAAAA. In each of these eight busy cycles every data register, every cell of
 the word and every DOUT bit therefore flips. The address is held, so the address registers and predecoders see
@@ -81,23 +82,87 @@ prints the table again from a data file. The run simulates the whole macro and h
 Results
 -------
 
-The figures below come from ``make supply-breakdown`` at tt (1.8 V, 25 C) on the schematic, with the estimated wire
-loads of the SPICE levels, on commit 30e503f with the idle current read from the same data file by the measurement
-of commit adc85c0. The sum of the blocks equals the current of ``vddm`` to 0.1 fC, and the eight busy reads gave no
-bit error. The average over the busy cycles, 217 uA, is close to the 210 uA that the ``pattern`` testbench gives over
-its alternating phase, in which the address also changes.
+The figures below come from ``signoff sim build/supply/supply.toml supply --corner tt --out build/sup_sa2`` (the
+configuration that ``make supply-breakdown`` writes) at tt (1.8 V, 25 C) on commit ba93821, with the replica column
+and the sense amplifier simulated from their extracted layout and the other blocks on the schematic with the
+estimated wire loads of the SPICE levels. The run took 219 s of CPU time. The sum of the blocks equals the current
+of ``vddm``, and the four busy reads gave no bit error. The average over the busy cycles, 244.1 uA, is close to the
+239.1 uA that the ``pattern`` testbench gave on the same commit over its alternating phase, in which the address
+also changes.
 
-An earlier run of this testbench, on commit 12cc838 with the replica wire estimate moved to the macro level in the
-work tree, stopped at 21.8 ns with "timestep too small" at ``xdut.xcol1.xsense.saei``. That tree still had the
-wordline driver of 8.4/4.2 um, which lifts every wordline by 106 to 134 mV during the ramp
-(``doc/failures/power_up_wordline.rst``), so it was not the circuit of the pattern run on commit c766424 that it was
-compared with. On commit 30e503f, with the 4.2/2.1 driver, the same testbench ran through all eleven cycles. On commit
-4f32ce5, which changes only the write enable gate in the control, it stopped again, at 21.7 ns with "timestep too
-small" at ``xdut.xcol2.xsense.saei``, after 35 minutes of CPU time where the run on commit 30e503f took under 10. The
-``pattern`` testbench runs through on commit 4f32ce5, so the stop comes with the split copy and its 0 V sources rather
-than with one version of the circuit. Its cause is not found, and no breakdown exists yet for commit 4f32ce5.
+.. list-table:: Supply charge by block, tt, core extracted, commit ba93821
+   :header-rows: 1
 
-.. list-table:: Supply charge by block, tt, schematic, commit 30e503f
+   * - Block
+     - Write cycle (fC)
+     - Read cycle (fC)
+     - Average (uA)
+     - Idle (nA)
+   * - control
+     - 1048
+     - 1410
+     - 61.4
+     - 5
+   * - column precharge
+     - 1107
+     - 1066
+     - 54.3
+     - 98
+   * - replica column
+     - 667
+     - 474
+     - 28.5
+     - 2
+   * - input registers
+     - 689
+     - 340
+     - 25.7
+     - 18
+   * - row decoder
+     - 481
+     - 451
+     - 23.3
+     - 22
+   * - column sense amplifiers
+     - 71
+     - 854
+     - 23.1
+     - 5
+   * - column output latches
+     - 217
+     - 635
+     - 21.3
+     - 33
+   * - column cells
+     - 134
+     - 0
+     - 3.4
+     - 193
+   * - column write drivers
+     - 118
+     - 0
+     - 3.0
+     - 3
+   * - macro supply
+     - 4532
+     - 5230
+     - 244.1
+     - 378
+
+The idle current of the cells, 193 nA, is taken 29 ns after the ramp, while some unwritten cells are still settling
+from it. On commit 98cbbab, before the sense amplifier's tail moved to STROBE, the same testbench gave 262.4 uA,
+with the sense amplifiers at 71 fC in a write and 1607 fC in a read. The change by block since the schematic run
+below, and the charge of each control line, are in ``doc/failures/supply_current.rst``.
+
+Earlier runs of this testbench stopped with "timestep too small" in a sense amplifier (at 21.8 ns on commit 12cc838
+and at 21.7 ns on commit 4f32ce5, both at ``xsense.saei``), when the testbench still held the step to 50 ps. With
+the step control of the pattern it ran through on commits 98cbbab, ba93821 and 15e28d8 (a clock gate on the data
+registers, later taken out). The stop was not reproduced, so its cause is still not known, and no run on commit
+4f32ce5 itself was repeated.
+
+The schematic figures of commit 30e503f follow, with the hand estimate that was checked against them.
+
+.. list-table:: Supply charge by block, tt, schematic, commit 30e503f (idle current as measured on commit adc85c0)
    :header-rows: 1
 
    * - Block
