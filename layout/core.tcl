@@ -297,6 +297,7 @@ proc sense_amp {} {
         lappend p_devices [list mpe$i [lindex $sa_chain_p_w $i] $sa_chain_l] [list gap $chain_gap]
         lappend n_devices [list mne$i [lindex $sa_chain_n_w $i] $sa_chain_l] [list gap $chain_gap]
     }
+    # the bottom track stays empty, so the latch node tracks keep the places they had beside a four-stage chain
     set gate_tracks [concat {spare saet sa sab sae} $sa_chain_nets]
     lassign [frame {latch tail out} [lrange $p_devices 0 end-1] [lrange $n_devices 0 end-1] $gate_tracks \
         [expr {-$n_half}] [expr {-$p_half}]] n_rail p_rail
