@@ -217,9 +217,9 @@ reference of the third run, on the same macro circuit (commit b106a52, which cha
 On the drawn core trtol=0.5 agrees, where on the circuit of the first run it missed by up to 0.3 mV. It takes about
 a tenth fewer timepoints than trtol=0.4 (23696 in the third run's reltol trial, whose steps are those of 0.4), and
 the ``pattern`` testbench now runs at trtol=0.5. The ``trim`` and ``supply`` testbenches keep 0.4 from
-``control()``, because no step check was run on them at 0.5. The check ran before the sense amplifier and register
-changes of the supply-current work, so ``make step-check`` must be run again on the circuit that follows them; its
-trials are now the pattern's setting, 0.4 and 0.6.
+``control()``, because no step check was run on them at 0.5. The check ran before the sense amplifier's tail moved onto
+STROBE (commit ba93821), so ``make step-check`` must be run again on the present circuit. Its trials are now the
+pattern's setting, 0.4 and 0.6.
 
 An earlier check, on a state of the control and sense amplifier that misread at ss, compared trtol=1 with 1 ns
 steps against the same reference and found DOUT 13 to 20 ps early on reads after reads. That state is gone, and
