@@ -26,8 +26,8 @@ The increase with the drawn core
 --------------------------------
 The same testbench on commit 98cbbab, with the core extracted, gave 262.4 uA. Against the schematic breakdown of
 commit 30e503f the blocks changed as below. The wiring figures are the sums of the coupling capacitors of each net
-in the netlists that ``signoff`` extracted for that run. No run with the layout keys removed was made on commit
-98cbbab, and the commits between 30e503f and 98cbbab also changed the control (the write enable gate and the 3.4 um
+in the netlists that ``signoff`` extracted for that run. No run with the layout keys removed was completed (one on
+commit ba93821 was stopped unfinished after 23 minutes of CPU time), and the commits between 30e503f and 98cbbab also changed the control (the write enable gate and the 3.4 um
 capacitor of the RWL advance), so the split below is by block and not by cause alone.
 
 .. list-table:: Change of each block, tt, commit 30e503f (schematic) to 98cbbab (core extracted)
@@ -103,7 +103,9 @@ time, and in that state ngspice needed about three times as many iterations per 
 breakdown deck cut at 75 ns took 7166 iterations with the gate, 2161 with the registers clocked by CKB, 7058 with
 their clock tied low and 3227 with it tied high. The pattern took 1311 s of CPU time against 1179 s, and the
 breakdown 1186 s against 219 s, and the pattern is already over its share of the CI time
-(``ci_budget`` in ``signoff/pending``). The circuit kept is that of commit ba93821, at 239.1 uA.
+(``ci_budget`` in ``signoff/pending``). The circuit kept is that of commit ba93821, at 239.1 uA. On that commit the pattern at ss
+(``--corner ss``) also read every bit right, with an access of 4.57 ns, a differential of 96.4 to 114.8 mV and a
+highest wordline of 96.8 mV during the ramp, in 1412 s of CPU time.
 
 Candidates not tried
 --------------------
