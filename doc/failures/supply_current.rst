@@ -27,8 +27,9 @@ The increase with the drawn core
 The same testbench on commit 98cbbab, with the core extracted, gave 262.4 uA. Against the schematic breakdown of
 commit 30e503f the blocks changed as below. The wiring figures are the sums of the coupling capacitors of each net
 in the netlists that ``signoff`` extracted for that run. No run with the layout keys removed was completed (one on
-commit ba93821 was stopped unfinished after 23 minutes of CPU time), and the commits between 30e503f and 98cbbab also changed the control (the write enable gate and the 3.4 um
-capacitor of the RWL advance), so the split below is by block and not by cause alone.
+commit ba93821 was stopped unfinished after 23 minutes of CPU time), and the commits between 30e503f and 98cbbab
+also changed the control (the write enable gate and the 3.4 um capacitor of the RWL advance), so the split below is
+by block and not by cause alone.
 
 .. list-table:: Change of each block, tt, commit 30e503f (schematic) to 98cbbab (core extracted)
    :header-rows: 1
@@ -93,17 +94,17 @@ configuration that ``make supply-breakdown`` writes), and the pattern is ``signo
      - 234.8
 
 The first change was dropped before any supply run, because the latch received only 52 to 91 mV where the bitlines
-held 113 to 179 mV (``doc/failures/isolation_on_sae.rst``). The second took the read charge of the sense
-amplifiers from 1607 to 854 fC, and STROBE took 157 fC more for the 16 tails, so the macro saved 18.3 uA in the
-breakdown and 18.4 uA in the pattern. The pattern run on ba93821 read every bit right, with an access of 3.10 ns and a
+held 113 to 179 mV (``doc/failures/isolation_on_sae.rst``). The second took the read charge of the sense amplifiers
+from 1607 to 854 fC, and STROBE took 157 fC more for the 16 tails, so the macro saved 18.3 uA in the breakdown and
+18.4 uA in the pattern. The pattern run on ba93821 read every bit right, with an access of 3.10 ns and a
 differential of 113.2 to 132.0 mV at tt, in 1179 s of CPU time. The third cut the read charge of the registers from
 340 to 152 fC and saved 4.4 uA in the breakdown and 4.3 uA in the pattern, with every bit read right. It was taken
 out again (commit 9748086), because the masters of the data registers then stay transparent for several cycles at a
 time, and in that state ngspice needed about three times as many iterations per time step. A scratch copy of the
 breakdown deck cut at 75 ns took 7166 iterations with the gate, 2161 with the registers clocked by CKB, 7058 with
 their clock tied low and 3227 with it tied high. The pattern took 1311 s of CPU time against 1179 s, and the
-breakdown 1186 s against 219 s, and the pattern is already over its share of the CI time
-(``ci_budget`` in ``signoff/pending``). The circuit kept is that of commit ba93821, at 239.1 uA. On that commit the pattern at ss
+breakdown 1186 s against 219 s, and the pattern is already over its share of the CI time (``ci_budget`` in
+``signoff/pending``). The circuit kept is that of commit ba93821, at 239.1 uA. On that commit the pattern at ss
 (``--corner ss``) also read every bit right, with an access of 4.57 ns, a differential of 96.4 to 114.8 mV and a
 highest wordline of 96.8 mV during the ramp, in 1412 s of CPU time.
 
