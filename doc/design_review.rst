@@ -79,7 +79,7 @@ finding whose part is not built yet is listed in ``signoff/pending`` and says so
      - The energy table was converted to current wrongly.
      - Minor
      - The table reads about 71 uA against 150 uA.
-     - Row ``supply_current``, which measures 257.5 uA at tt with the core extracted, unmet and listed in
+     - Row ``supply_current``, which measures 239.1 uA at tt with the core extracted, unmet and listed in
        ``signoff/pending`` (``doc/failures/supply_current.rst``).
    * - S1
      - A write after a long run of reads connects trim units and the write bank sitting near 0 V to RBL, which
@@ -140,8 +140,8 @@ finding whose part is not built yet is listed in ``signoff/pending`` and says so
      - Serious
      - STROBE follows SAE by two short stages, and a latch that receives its differential resolves at once.
        The copy chain stays, because the window needs it (D2).
-     - Row ``read_access``: 4.54 ns at ss with the core extracted, against 3.76 ns on the schematic before the
-       RWL advance took its MIM load.
+     - Row ``read_access``: 4.57 ns at ss with the core extracted (CI run on commit 2942604), against 3.76 ns
+       on the schematic before the RWL advance took its MIM load.
    * - D4
      - Reads after writes and reads after reads started from different RBL charge, and the timing benches ran
        only the first.
@@ -156,7 +156,8 @@ finding whose part is not built yet is listed in ``signoff/pending`` and says so
      - Serious
      - The dummy row gates on RWLEN are held off like unselected rows, the bank is one unit, and the copy
        chain's linear 100 fF dummy became gate loads of about 40 fF, and the write enable ends before the
-       precharge returns. The measured current is 257.5 uA at tt with the core extracted.
+       precharge returns, and the tail of each sense amplifier is driven by STROBE in place of its own two
+       enable inverters. The measured current is 239.1 uA at tt with the core extracted (CI run on commit 2942604).
      - Row ``supply_current``, unmet and listed; ``make supply-breakdown`` gives the charge of each block's
        supply (``doc/supply_current.rst``).
    * - D6
@@ -169,7 +170,8 @@ finding whose part is not built yet is listed in ``signoff/pending`` and says so
      - CI did not fit a 2-core machine.
      - Serious
      - The pattern runs 66 cycles in place of 82, the job count follows the cores and the memory, the replica
-       bench runs codes 0 and 4 in CI, and the step control was compared at ss (``doc/step_control.rst``). The
-       50 ps cap was 10 mV off, so the step now follows the truncation error at trtol=0.4, at about the same cost.
-     - The CPU time of one whole CI run, recorded in the README: 10,544 s, above the 8,000 s limit, listed as
-       ``ci_budget``.
+       bench runs codes 0 and 4 in CI, and the trim search runs on the replica testbench's circuit. The step
+       control was compared at ss (``doc/step_control.rst``). The 50 ps cap was 10 mV off, so the step follows the
+       truncation error, at trtol=0.5 in the pattern.
+     - The CPU time of one whole CI run, recorded in the README: 9,083 s on commit 2942604, above the 8,000 s
+       limit, listed as ``ci_budget``.

@@ -31,34 +31,34 @@ is simulated on transistors in ngspice 45 with the kit's nfet_01v8 and pfet_01v8
 
 ## Results
 
-Figures from `signoff run signoff/wisrep.toml` in one whole CI run on a clean clone of commit 79b0db3 (`env -i
+Figures from `signoff run signoff/wisrep.toml` in one whole CI run on a clean clone of commit 2942604 (`env -i
 HOME= bash .ci/run`). The replica column and the sense amplifier are simulated from the netlists that `signoff
 extract` writes from the drawn core, and every other block from its schematic with estimated wire loads. signoff
-labels each macro row "on the schematic", because most of the macro is schematic. The run ended SIGNOFF FAIL on one
-item only, a pending row (`replica_far_wordline`) under which nothing failed any more, and that row was then removed.
-Every other failed row is in `signoff/pending`.
+labels each macro row "on the schematic", because most of the macro is schematic. The run ended SIGNOFF OPEN, with
+every failed row in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Other corners | Status |
 |---|---|---|---|---|---|
 | Pattern, bits read wrong, typical (`pattern_typical`) | 0 | 0 | tt | | met |
 | Pattern, bits read wrong (`pattern`) | 0 | 0 | all five | | met |
-| Read access, CLK to DOUT (`read_access`) | at most 5 ns | 4.54 ns | ss | 2.40 to 3.81 ns | met |
-| Read access, stretch (`read_access_stretch`) | at most 3.5 ns | 4.54 ns | ss | | missed, stretch |
-| Differential at SAE, default code (`dv_default`) | 80 to 250 mV | 87.8 mV | fs | 91.3 to 170.0 mV | met |
-| Supply current, 50 MHz (`supply_current`) | at most 150 uA | 257.5 uA | tt | | not met |
+| Read access, CLK to DOUT (`read_access`) | at most 5 ns | 4.57 ns | ss | 2.42 to 3.85 ns | met |
+| Read access, stretch (`read_access_stretch`) | at most 3.5 ns | 4.57 ns | ss | | missed, stretch |
+| Differential at SAE, default code (`dv_default`) | 80 to 250 mV | 93.7 mV | fs | 97.5 to 170.9 mV | met |
+| Supply current, 50 MHz (`supply_current`) | at most 150 uA | 239.1 uA | tt | | not met |
 | Read SNM (`read_snm`) | at least 150 mV | 402 mV | sf | up to 505 mV | met |
 | Read SNM, worst of 50 mismatch samples, 1.62 V, 85 C (`read_snm_mismatch`) | at least 90 mV | 396 mV | tt | | met |
 | Write trip (`write_trip`) | at least 0.35 V | 0.562 V | fs | up to 0.708 V | met |
-| Sense amplifier offset sigma, 50 samples, extracted (`sa_offset`) | at most 12 mV | 7.61 mV | tt | | met |
-| Differential after trim (`dv_trimmed`) | 40 to 180 mV | 61.1 mV | fs | up to 128.0 mV | met |
-| Replica differential at code 0 (`replica_dv_code0`, own) | at least 40 mV | 50.8 mV | fs | up to 114.1 mV | met |
-| Far wordline at SAE, code 0 (`replica_far_wordline`, own) | at least 90 % | 91.2 % | ss | up to 95.2 % | met |
-| Write pulse over far-cell flip time (`write_pulse`, own) | at least 2 | 2.26 | ff | up to 2.85 | met |
-| Wordline during the supply ramp (`ramp_wordline`, own) | at most 100 mV | 97.2 mV | ss | from 75.2 mV | met |
+| Sense amplifier offset sigma, 50 samples, extracted (`sa_offset`) | at most 12 mV | 6.86 mV | tt | | met |
+| Differential after trim (`dv_trimmed`) | 40 to 180 mV | 64.1 mV | fs | up to 127.1 mV | met |
+| Replica differential at code 0 (`replica_dv_code0`, own) | at least 40 mV | 53.6 mV | fs | up to 113.8 mV | met |
+| Far wordline at SAE, code 0 (`replica_far_wordline`, own) | at least 90 % | 91.7 % | ss | up to 95.2 % | met |
+| Write pulse over far-cell flip time (`write_pulse`, own) | at least 2 | 2.28 | ff | up to 2.91 | met |
+| Wordline during the supply ramp (`ramp_wordline`, own) | at most 100 mV | 98.1 mV | ss | from 71.7 mV | met |
 
-At ss the read takes 4.54 ns. The model, the self-test logic and its flow rows are not built yet and are not
-measured. The trim search kept code 1 at every corner. At the default code the replica bench agrees with the
-pattern within 4 mV at both ends of the range of reads at every corner (`doc/sense_timing.rst`).
+The model, the self-test logic and its flow rows are not built yet and are not measured. The trim search, which runs
+on the replica testbench's circuit, kept code 1 at every corner. At the crossings of the supply, temperature and MIM
+ranges, which CI does not run, the default code gives 72.8 mV at ff with MIM capacitance high (`doc/crossings.rst`,
+listed as `crossings`).
 
 The drawn core, from `signoff run` on `signoff/sense_amp.toml` and `signoff/replica_column.toml` in the same run,
 passes DRC and LVS and its own rows (`resolve_20mv` and `discharge_code4`) on the extracted layout, and the planted
@@ -96,7 +96,7 @@ PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff r
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells: bitcell, replica_cell, precharge, replica_precharge, write_driver, sense_amp, dout_latch, dff, nand2, nand3, wl_driver, trim_load, write_bank, control |
+| `xschem/` | the leaf cells bitcell, replica_cell, precharge, replica_precharge, write_driver, sense_amp, dout_latch, dff, nand2, nand3, wl_driver, trim_load, write_bank, control |
 | `spice/` | column, row_decoder, replica_column and wisrep, with the estimated wire loads of the nets that each level owns |
 | `benches/` | ngspice decks: pattern (generated), snm, write_trip, offset, replica, write_margin, column_cells, and sense_resolve and replica_discharge for the drawn core, and `replica_circuit.spice`, the circuit that the replica and trim benches share |
 | `layout/` | the Magic Tcl script that draws the core |
@@ -107,29 +107,24 @@ PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff r
 
 ## CI time
 
-The last whole `.ci/run`, on a clean clone of commit 2e4c723 in /tmp/clean with an empty HOME, passed (exit status
-0, `wisrep` SIGNOFF OPEN with every failed row in `signoff/pending`, both drawn-core configurations SIGNOFF PASS,
-lock not applicable there because no shared/ lies beside /tmp/clean). It took 1755 s on the 8 cores and 24 GB of
-this machine and used 10,073 s of CPU time (user and system time of `.ci/run` and everything that it started, from
-`/usr/bin/time`), nearly all in ngspice. That is above the 8,000 s that must not be exceeded and the 7,000 s aimed
-at, so CI does not fit a 2-core machine yet (`ci_budget` in `signoff/pending`). The figures of the results table
-above are the same in this run as in the run on commit 79b0db3. `signoff run` ran six jobs at a time
-(`SIGNOFF_JOBS`, from the cores and from the memory at 3.8 GB a macro run). The time of each bench in that run,
-from the first to the last file of its run folder, was:
+The last whole `.ci/run`, on a clean clone of commit 2942604 in /work/clean with an empty HOME, passed (exit status
+0, 340 tests, `wisrep` SIGNOFF OPEN with every failed row in `signoff/pending`, both drawn-core configurations
+SIGNOFF PASS, the lock compared and passed). It took 1887 s on the 8 cores and 24 GB of this machine and used 9,083 s
+of CPU time (user and system time of `.ci/run` and everything that it started, from `/usr/bin/time`), nearly all in
+ngspice. That is above the 8,000 s that must not be exceeded and the 7,000 s aimed at, so CI does not fit a 2-core
+machine yet (`ci_budget` in `signoff/pending`). `signoff run` ran as many jobs at a time as `SIGNOFF_JOBS`
+allowed (from the cores and the memory available at the start, at 3.8 GB a macro run). Another supply testbench ran
+beside it on the same machine. The time of each bench in that run was:
 
 | bench | tt | ss | ff | sf | fs | sum |
 |---|---|---|---|---|---|---|
-| pattern (66 cycles) | 1477 s | 1576 s | 1371 s | 1375 s | 1488 s | 7287 s |
-| trim (one session, own runs, CPU time) | 159 s | 163 s | 125 s | 132 s | 152 s | 731 s |
-| replica (codes 0 and 4) | 115 s | 129 s | 124 s | 119 s | 128 s | 615 s |
-| write_margin | 35 s | 38 s | 34 s | 32 s | 39 s | 178 s |
+| pattern (66 cycles, elapsed time that `rusage` printed) | 1382 s | 1518 s | 1320 s | 1332 s | 1430 s | 6982 s |
+| trim (one session on the replica circuit) | 187 s | 184 s | 165 s | 171 s | 177 s | 884 s |
+| replica (codes 0 and 4) | 132 s | 128 s | 126 s | 112 s | 130 s | 628 s |
+| write_margin | 39 s | 46 s | 42 s | 38 s | 37 s | 202 s |
 | snm, write_trip | 1 s or less | | | | | |
 
-The trim row does not come from that CI run, in which the search still simulated the whole macro and took 1668 s.
-It gives the user and system time of single runs of `signoff sim signoff/wisrep.toml trim --corner C` on commit
-32c0d0e, after the search moved to the replica testbench's circuit (`doc/trim.rst`).
-
-The 50 samples of `offset` at tt ran within about 200 s of wall time. Each pattern run simulates 1.38 us of the whole
-macro with the step following the truncation error at trtol=0.4, a largest step of 1 ns and device bypass, which
-agrees with a 20 ps reference at ss within 2.5 mV and 3.5 ps and costs about as much as the 50 ps cap did
-(`doc/step_control.rst`).
+The times other than the pattern's run from the first to the last file of each run folder. The 50 samples of
+`offset` at tt ran within about 100 s of wall time. Each pattern run simulates 1.38 us of the whole macro at
+trtol=0.5, a largest step of 1 ns and device bypass, which agreed with a 20 ps reference at ss within 2.1 mV and
+4.2 ps on commit b106a52 (`doc/step_control.rst`), and takes 30,400 to 35,000 timepoints at about 10 ms each.
