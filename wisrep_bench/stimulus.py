@@ -99,16 +99,20 @@ def pwl(points):
     return wrapped("pwl(", [f"{seconds(time)} {'{vdd}' if level else '0'}" for time, level in points]) + ")"
 
 
-def data_points(ramp_level, levels):
-    # a high input follows the supply ramp, then moves at the falling clock edge before its cycle
-    points = [(0.0, 0)] + [(RAMP, 1)] * ramp_level
-    level = ramp_level
+def level_changes(level, levels):
+    """Points of a pin that moves at the falling clock edge before each cycle whose level differs."""
+    points = []
     for index, wanted in enumerate(levels):
         if wanted != level:
             change = cycle_start(index) - PERIOD / 2
             points += [(change, level), (change + EDGE, wanted)]
             level = wanted
     return points
+
+
+def data_points(ramp_level, levels):
+    # a high input follows the supply ramp
+    return [(0.0, 0)] + [(RAMP, 1)] * ramp_level + level_changes(ramp_level, levels)
 
 
 def clock_points(count):

@@ -6,8 +6,8 @@ import sys
 from numbers import Number
 from pathlib import Path
 
-from .stimulus import (BITS, CONTROL_SETTINGS, DRIVER, EDGE, PERIOD, ROOT, TRIMS, Cycle, clock_points, control,
-                       cycle_start, pin_levels, pwl, wrapped)
+from .stimulus import (BITS, CONTROL_SETTINGS, DRIVER, PERIOD, ROOT, TRIMS, Cycle, clock_points, control,
+                       cycle_start, level_changes, pin_levels, pwl, wrapped)
 from .waves import BenchError, cycle_windows, first_between, read_wrdata, supply_level
 
 # production tester's condition, on the corner's own process
@@ -117,14 +117,7 @@ def circuit_includes():
 
 
 def pin_points(start, levels):
-    # each pin moves at the falling clock edge before its cycle, as on the macro's pins
-    points, level = [(0.0, start)], start
-    for index, wanted in enumerate(levels):
-        if wanted != level:
-            change = cycle_start(index) - PERIOD / 2
-            points += [(change, level), (change + EDGE, wanted)]
-            level = wanted
-    return points
+    return [(0.0, start)] + level_changes(start, levels)
 
 
 def fixture(cycles, code):
