@@ -145,17 +145,22 @@ The old beyond shift of 0.3 V passes code 7 on the ff process, so it was raised 
      - 0.4
 
 The shifts hold only for the circuit they were set on, and must be set again whenever the sense amplifier, the
-replica or the control changes.
+replica or the control changes. After the tail of the sense amplifier moved onto STROBE (commit ba93821), the mid
+shift of 0.263 V at ff kept code 5. Three runs of the ff mid case in scratch copies of commit 127173e, each with
+only ``MID_SHIFT_FF`` changed, kept code 3 at 0.240 and 0.248 V and code 4 at 0.255 V, so the code 2 threshold now
+lies between 0.248 and 0.255 V and the code 3 threshold between 0.255 and 0.263 V. The mid shift at ff is now
+0.255 V. The ss thresholds were not bracketed again, because 0.169 V still keeps code 4 there.
 
 Results
 -------
 
 Each case is one run of ``tools/trim_threshold.sh CORNER:SIZE``, the same as ``make trim-threshold
 TRIM_CASES=CORNER:SIZE``, which runs ``signoff sim signoff/wisrep.toml trim --corner CORNER`` on the patched copy.
-The four cases ran once, in one ``tools/trim_threshold.sh`` run on commit 32c0d0e with the replica column and
-the unshifted sense amplifiers extracted, and all four ended as planned. The run took 30 minutes and 1,799 s of
-CPU time. The differentials at codes 2 and 3 are those of the search at 1.62 V and 25 C, in the order read of 0
-after a write, read of 0 after a read and read of 1.
+The cases below ran on the present circuit, with the replica column and the unshifted sense amplifiers extracted:
+ss mid, ss beyond and ff beyond as four runs side by side on commit 239877e, and ff mid at 0.255 V in a scratch
+copy of commit 127173e that differs from it only in documents, the pin helper of the benches and that constant.
+All four ended as planned. The differentials at codes 2 and 3 are those of the search at 1.62 V and 25 C, in the
+order read of 0 after a write, read of 0 after a read and read of 1.
 
 .. list-table::
    :header-rows: 1
@@ -169,30 +174,31 @@ after a write, read of 0 after a read and read of 1.
    * - ss, mid
      - 0.169
      - fails codes 0 to 2, first pass at code 3, code 4 kept
-     - 53.1, 48.4, 54.5
-     - 64.7, 59.4, 66.3
-     - 116.8, 113.4, 118.3
+     - 57.6, 53.4, 59.0
+     - 69.8, 64.2, 71.6
+     - 122.6, 119.6, 123.5
    * - ss, beyond
      - 0.3
      - no pass at any code, part rejected
-     - 53.0, 48.4, 54.6
-     - 64.8, 60.0, 66.4
+     - 57.4, 53.6, 59.2
+     - 69.9, 64.5, 71.8
      -
    * - ff, mid
-     - 0.263
+     - 0.255
      - fails codes 0 to 2, first pass at code 3, code 4 kept
-     - 160.1, 156.0, 162.0
-     - 172.9, 168.4, 174.5
-     - 198.0, 189.5, 200.4
+     - 161.5, 155.4, 163.5
+     - 173.8, 167.6, 175.9
+     - 198.1, 190.2, 201.0
    * - ff, beyond
      - 0.4
      - no pass at any code, part rejected
-     - 160.2, 155.6, 162.2
-     - 173.0, 167.8, 174.8
+     - 161.3, 155.7, 163.8
+     - 173.2, 168.4, 176.2
      -
 
 The kept code is measured at the corner's own supply and temperature (ss at 1.62 V and -40 C, ff at 1.98 V and
-85 C), where the far cell read right in both mid cases. At ff the kept code 4 gives 189.5 to 200.4 mV, above the
+85 C), where the far cell read right in both mid cases. At ff the kept code 4 gives 190.2 to 201.0 mV, above the
 180 mV of ``dv_trimmed``, and ``signoff sim`` printed the row as missed for that copy. The script judges only the
-kept code, so the case still ended as planned. On the nominal circuit the replica bench gives 145.7 to 168.1 mV
-at code 4 at ff (``doc/sense_timing.rst``). What raises the copy's differential there was not traced.
+kept code, so the case still ended as planned. On the nominal circuit the replica bench gives about 149 to 168 mV
+at code 4 at ff. What raises the copy's differential there was not traced. The same four cases ran earlier on
+commit 32c0d0e, before the sense amplifier changed, with 0.263 V at ff, and ended as planned there too.

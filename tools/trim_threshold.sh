@@ -5,7 +5,7 @@ set -euo pipefail
 # shift on the gate of MNL in volts, halfway between the thresholds of codes 2 and 3 or above that of code 7
 # (doc/trim.rst), set again whenever the sense amplifier, the replica or the control changes
 MID_SHIFT_SS=0.169
-MID_SHIFT_FF=0.263
+MID_SHIFT_FF=0.255
 BEYOND_SHIFT_SS=0.3
 BEYOND_SHIFT_FF=0.4
 
