@@ -124,6 +124,10 @@ beside it on the same machine. The time of each bench in that run was:
 | write_margin | 39 s | 46 s | 42 s | 38 s | 37 s | 202 s |
 | snm, write_trip | 1 s or less | | | | | |
 
+The commits after 2942604 change documents, the pending list, the threshold shift of `make trim-threshold`, which CI
+does not run, and the helper that writes the pin sources, after which the pattern and trim decks are byte for byte the
+same. They were not run through a whole CI.
+
 The times other than the pattern's run from the first to the last file of each run folder. The 50 samples of
 `offset` at tt ran within about 100 s of wall time. Each pattern run simulates 1.38 us of the whole macro at
 trtol=0.5, a largest step of 1 ns and device bypass, which agreed with a 20 ps reference at ss within 2.1 mV and
