@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import pattern, trim
 from .pattern_post import measure_reads
-from .stimulus import ROOT, seconds, stop_time
+from .stimulus import MAX_STEP, ROOT, TRTOL, seconds, stop_time
 from .waves import BenchError, read_wrdata, supply_level
 
 # The first 18 cycles (420 ns) hold only writes and one read that may leave DOUT as it was, so the
@@ -36,7 +36,7 @@ class Setting:
 
 
 REFERENCE = Setting("reference", 20e-12)
-TRIALS = (Setting("pattern", pattern.MAX_STEP, pattern.TRTOL, True), Setting("control", 1e-9, 0.4, True),
+TRIALS = (Setting("pattern", pattern.MAX_STEP, pattern.TRTOL, True), Setting("control", MAX_STEP, TRTOL, True),
           Setting("loose", 1e-9, 0.6, True))
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .stimulus import (BITS, CONTROL_SETTINGS, DRIVER, PERIOD, ROOT, TRIMS, Cycle, clock_points, control,
                        cycle_start, level_changes, pin_levels, pwl, wrapped)
-from .waves import BenchError, cycle_windows, first_between, read_wrdata, supply_level
+from .waves import BenchError, cycle_windows, read_wrdata, sense_edge, supply_level
 
 # production tester's condition, on the corner's own process
 TESTER_VDD = 1.62
@@ -250,15 +250,13 @@ def evaluate(waves, code, vdd):
         raise BenchError(f"{waves.path}: the trim pins hold code {held}, not {code}")
     starts, ends = cycle_windows(waves, len(cycles), vdd / 2, PERIOD)
     output = waves.at(OUTPUT, ends)
-    sense_edges = waves.crossings(SENSE, vdd / 2)
 
     differentials, right = [], []
     for k in reads():
-        sense = first_between(sense_edges, starts[k], ends[k])
-        if sense is None:
+        _, differential = sense_edge(waves, starts[k], ends[k], vdd / 2, SENSE, BITLINES)
+        if differential is None:
             raise BenchError(f"{waves.path}: the read in cycle {k} has no rising SAE edge")
-        bitline, complement = (float(waves.at(name, sense)) for name in BITLINES)
-        differentials.append(abs(bitline - complement) * 1e3)
+        differentials.append(differential * 1e3)
         high = cycles[k].data >> BIT & 1
         right.append(output[k] > (1 - SETTLED) * vdd if high else output[k] < SETTLED * vdd)
     primed, zero, repeat, one = right

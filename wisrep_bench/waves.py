@@ -128,14 +128,18 @@ def supply_level(waves, environment, name="v(vddio)"):
     raise BenchError(f"{waves.path}: no {name} column and no SIGNOFF_VDD, so the supply is unknown")
 
 
-def bitline_split(waves, when):
-    """BL15 less BLB15 in volts, positive when the cell reads as 1."""
-    return float(waves.at("v(xdut.bl15)", when) - waves.at("v(xdut.blb15)", when))
+MACRO_BITLINES = ("v(xdut.bl15)", "v(xdut.blb15)")
 
 
-def sense_edge(waves, start, end, threshold):
+def bitline_split(waves, when, bitlines=MACRO_BITLINES):
+    """BL less BLB in volts (bit 15 of the macro unless named), positive when the cell reads as 1."""
+    bitline, complement = bitlines
+    return float(waves.at(bitline, when) - waves.at(complement, when))
+
+
+def sense_edge(waves, start, end, threshold, sense="v(xdut.sae)", bitlines=MACRO_BITLINES):
     """The first rising edge of SAE in the window, and the size of the bitline differential there in volts."""
-    when = first_between(waves.crossings("v(xdut.sae)", threshold), start, end)
+    when = first_between(waves.crossings(sense, threshold), start, end)
     if when is None:
         return None, None
-    return when, abs(bitline_split(waves, when))
+    return when, abs(bitline_split(waves, when, bitlines))
