@@ -173,5 +173,5 @@ finding whose part is not built yet is listed in ``signoff/pending`` and says so
        bench runs codes 0 and 4 in CI, and the trim search runs on the replica testbench's circuit. The step
        control was compared at ss (``doc/step_control.rst``). The 50 ps cap was 10 mV off, so the step follows the
        truncation error, at trtol=0.5 in the pattern.
-     - The CPU time of one whole CI run, recorded in the README: 9,083 s on commit 2942604, above the 8,000 s
+     - The CPU time of one whole CI run, recorded in the README: 10,601 s on commit e11aa1f (9,083 s on 2942604 with fewer jobs at once), above the 8,000 s
        limit, listed as ``ci_budget``.

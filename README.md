@@ -31,8 +31,8 @@ is simulated on transistors in ngspice 45 with the kit's nfet_01v8 and pfet_01v8
 
 ## Results
 
-Figures from `signoff run signoff/wisrep.toml` in one whole CI run on a clean clone of commit 2942604 (`env -i
-HOME= bash .ci/run`). The replica column and the sense amplifier are simulated from the netlists that `signoff
+Figures from `signoff run signoff/wisrep.toml` in one whole CI run on a clean clone of commit e11aa1f (`env -i
+HOME= bash .ci/run`), the same as in the run on commit 2942604. The replica column and the sense amplifier are simulated from the netlists that `signoff
 extract` writes from the drawn core, and every other block from its schematic with estimated wire loads. signoff
 labels each macro row "on the schematic", because most of the macro is schematic. The run ended SIGNOFF OPEN, with
 every failed row in `signoff/pending`.
@@ -107,28 +107,28 @@ PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff r
 
 ## CI time
 
-The last whole `.ci/run`, on a clean clone of commit 2942604 in /work/clean with an empty HOME, passed (exit status
+The last whole `.ci/run`, on a clean clone of commit e11aa1f in /tmp/clean with an empty HOME, passed (exit status
 0, 340 tests, `wisrep` SIGNOFF OPEN with every failed row in `signoff/pending`, both drawn-core configurations
-SIGNOFF PASS, the lock compared and passed). It took 1887 s on the 8 cores and 24 GB of this machine and used 9,083 s
-of CPU time (user and system time of `.ci/run` and everything that it started, from `/usr/bin/time`), nearly all in
-ngspice. That is above the 8,000 s that must not be exceeded and the 7,000 s aimed at, so CI does not fit a 2-core
-machine yet (`ci_budget` in `signoff/pending`). `signoff run` ran as many jobs at a time as `SIGNOFF_JOBS`
-allowed (from the cores and the memory available at the start, at 3.8 GB a macro run). Another supply testbench ran
-beside it on the same machine. The time of each bench in that run was:
+SIGNOFF PASS, lock not applicable there because no shared/ lies beside /tmp/clean). Its figures are those of the
+results table. It took 1,851 s on the 8 cores and 24 GB of this machine and used 10,601 s of CPU time (user and
+system time of `.ci/run` and everything that it started, from `/usr/bin/time`), nearly all in ngspice. That is above
+the 8,000 s that must not be exceeded and the 7,000 s aimed at, so CI does not fit a 2-core machine yet (`ci_budget`
+in `signoff/pending`). Nothing else ran on the machine, so `SIGNOFF_JOBS` (from the cores and the memory available
+at the start, at 3.8 GB a macro run) let all five pattern corners run at once. The time of each bench in that run
+was:
 
 | bench | tt | ss | ff | sf | fs | sum |
 |---|---|---|---|---|---|---|
-| pattern (66 cycles, elapsed time that `rusage` printed) | 1382 s | 1518 s | 1320 s | 1332 s | 1430 s | 6982 s |
-| trim (one session on the replica circuit) | 187 s | 184 s | 165 s | 171 s | 177 s | 884 s |
-| replica (codes 0 and 4) | 132 s | 128 s | 126 s | 112 s | 130 s | 628 s |
-| write_margin | 39 s | 46 s | 42 s | 38 s | 37 s | 202 s |
+| pattern (66 cycles, elapsed time that `rusage` printed) | 1597 s | 1785 s | 1564 s | 1576 s | 1670 s | 8192 s |
+| trim (one session on the replica circuit) | 205 s | 205 s | 173 s | 194 s | 222 s | 999 s |
+| replica (codes 0 and 4) | 172 s | 158 s | 137 s | 151 s | 153 s | 771 s |
+| write_margin | 48 s | 45 s | 46 s | 50 s | 56 s | 245 s |
 | snm, write_trip | 1 s or less | | | | | |
 
-The commits after 2942604 change documents, the pending list, the threshold shift of `make trim-threshold`, which CI
-does not run, and the helper that writes the pin sources, after which the pattern and trim decks are byte for byte the
-same. They were not run through a whole CI.
-
-The times other than the pattern's run from the first to the last file of each run folder. The 50 samples of
-`offset` at tt ran within about 100 s of wall time. Each pattern run simulates 1.38 us of the whole macro at
-trtol=0.5, a largest step of 1 ns and device bypass, which agreed with a 20 ps reference at ss within 2.1 mV and
-4.2 ps on commit b106a52 (`doc/step_control.rst`), and takes 30,400 to 35,000 timepoints at about 10 ms each.
+The times other than the pattern's run from the first to the last file of each run folder, and the 50 samples of
+`offset` at tt ran within about 220 s of wall time. The same work on commit 2942604, with another simulation on the
+machine and fewer jobs at once, used 9,083 s of CPU time (pattern 6,982 s, trim 884 s, replica 628 s, write_margin
+202 s), so the CPU time of a run grows by about a sixth when more macro runs share the memory bandwidth. Each pattern
+run simulates 1.38 us of the whole macro at trtol=0.5, a largest step of 1 ns and device bypass, which agreed with a
+20 ps reference at ss within 2.1 mV and 4.2 ps on commit b106a52 (`doc/step_control.rst`), and takes 30,400 to 35,000
+timepoints.
