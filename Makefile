@@ -11,7 +11,7 @@ STEP_CORNER ?= tt
 REPLICA_CORNER ?= tt
 
 .PHONY: all deps netlist sim-pattern test signoff check-predecoder-swap step-check trim-threshold layout-core \
-	supply-breakdown crossings replica-codes mismatch-replica
+	supply-breakdown crossings replica-codes mismatch-replica register-timing
 
 all: netlist
 
@@ -84,3 +84,9 @@ mismatch-replica: deps netlist $(LAYOUT_CORE)
 	$(PYTHON) -m wisrep_bench.mismatch_replica build/mismatch_replica/run/spec/replica > build/mismatch_replica/summary.txt || status=1; \
 	cat build/mismatch_replica/summary.txt; \
 	exit $$status
+
+# setup and hold of the input registers at the five corners, outside CI, for the datasheet
+register-timing: deps netlist
+	@for corner in tt ss ff sf fs; do \
+	  nice -n 10 signoff sim -j 1 tools/datasheet.toml register_timing --corner $$corner --out build/register_timing/$$corner || exit 1; \
+	done
