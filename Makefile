@@ -11,7 +11,7 @@ STEP_CORNER ?= tt
 REPLICA_CORNER ?= tt
 
 .PHONY: all deps netlist sim-pattern test signoff check-predecoder-swap step-check trim-threshold layout-core \
-	supply-breakdown crossings replica-codes mismatch-replica
+	supply-breakdown crossings replica-codes mismatch-replica bist bist-synth
 
 all: netlist
 
@@ -84,3 +84,17 @@ mismatch-replica: deps netlist $(LAYOUT_CORE)
 	$(PYTHON) -m wisrep_bench.mismatch_replica build/mismatch_replica/run/spec/replica > build/mismatch_replica/summary.txt || status=1; \
 	cat build/mismatch_replica/summary.txt; \
 	exit $$status
+
+# self-test bench in Icarus, which must end with no failed check and no unknown output
+bist:
+	tools/bist_bench.sh
+	@grep -qx 'failures = 0' build/bist/bist.log && grep -qx 'unknown_outputs = 0' build/bist/bist.log \
+		|| { echo "the self-test bench failed"; exit 1; }
+
+# the self-test through generic synthesis, which must infer no latch and warn of nothing
+bist-synth:
+	@mkdir -p build/bist
+	yosys -l build/bist/synth.log -q -p 'read_slang rtl/wisrep_bist.sv; synth -top wisrep_bist; stat'
+	@! grep -q '^Warning:' build/bist/synth.log || { echo "yosys warned, see build/bist/synth.log"; exit 1; }
+	@! grep -qE '[$$]_DLATCH|[Ll]atch inferred' build/bist/synth.log || { echo "yosys inferred a latch"; exit 1; }
+	@grep -E '^ +[0-9]+ cells$$' build/bist/synth.log | tail -1

@@ -30,6 +30,9 @@ module wisrep_bist (
     FLUSH
   } state_t;
 
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
   state_t     state;
   logic [2:0] element;
   logic [3:0] word;
@@ -40,6 +43,14 @@ module wisrep_bist (
   logic [4:0] march;
   logic       has_read, has_write, descending, read_value, write_value;
   logic       reading, last_operation;
+
+  // reset asserted at once, released on the clock
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign reset_n = reset_sync[1];
 
   // march c- elements as {read, write, descending, read value, write value}
   always_comb begin
@@ -58,8 +69,8 @@ module wisrep_bist (
   assign last_operation = element == LAST_ELEMENT && word == 4'd15 && (second || !has_write);
 
   // sequencer
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       state   <= IDLE;
       element <= 3'd0;
       word    <= 4'd0;
@@ -90,8 +101,8 @@ module wisrep_bist (
   end
 
   // read check, one cycle after the macro takes the read
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       compare  <= 1'b0;
       expected <= 1'b0;
       fail     <= 1'b0;
@@ -106,8 +117,8 @@ module wisrep_bist (
   end
 
   // trim register
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) trim <= DEFAULT_TRIM;
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) trim <= DEFAULT_TRIM;
     else if (test_mode && trim_load) trim <= trim_in;
     else if (!test_mode && soc_trim_load) trim <= soc_trim;
   end

@@ -17,7 +17,7 @@ done
   || { echo "bist: compilation failed" >&2; exit 1; }
 
 # the testbench stops itself by cycle count, and this limit only catches a loop that holds simulated time
-timeout 300 "$vvp" -n "$out/wisrep_bist_tb.vvp" > "$out/bist.log" 2>&1
+timeout 300 "$vvp" -n "$out/wisrep_bist_tb.vvp" ${BIST_CYCLE_LIMIT:+"+cycle_limit=$BIST_CYCLE_LIMIT"} > "$out/bist.log" 2>&1
 status=$?
 cat "$out/bist.log"
 [ "$status" -eq 0 ] || { echo "bist: vvp exited with status $status" >&2; exit 1; }

@@ -48,9 +48,13 @@ module wisrep_bist_tb;
   always #10 clk = !clk;
 
   // a hung run never prints its figures
+  int cycle_limit = CYCLE_LIMIT;
+
+  initial void'($value$plusargs("cycle_limit=%d", cycle_limit));
+
   always @(posedge clk) begin
     cycles++;
-    if (cycles > CYCLE_LIMIT) $fatal(1, "timeout after %0d cycles", CYCLE_LIMIT);
+    if (cycles > cycle_limit) $fatal(1, "timeout after %0d cycles", cycle_limit);
   end
 
   task automatic check(input logic condition, input string message);
@@ -275,8 +279,9 @@ module wisrep_bist_tb;
 
     rst_n = 1'b0;
     @(negedge clk);
-    rst_n = 1'b1;
     check(trim === 3'(RESET_CODE), "power-up reset returns the trim register to the default code");
+    rst_n = 1'b1;
+    repeat (2) @(negedge clk);
     soc_trim      = 3'd1;
     soc_trim_load = 1'b1;
     @(negedge clk);
