@@ -112,6 +112,7 @@ module wisrep_bist (
     end else begin
       compare  <= test_mode && state == RUN && reading;
       expected <= read_value;
+      // an unknown word read makes fail unknown in simulation instead of passing the compare
       fail     <= fail | (compare && dout != {16{expected}});
     end
   end
