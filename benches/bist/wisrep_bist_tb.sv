@@ -146,7 +146,7 @@ module wisrep_bist_tb;
     end
     run_active = 1'b0;
 
-    check(done === 1'b1, "the run ends with done");
+    check(done === 1'b1 && waited == OPERATIONS + 1, "done rises 161 cycles after the edge that takes start");
     check(fail === 1'b0 || fail === 1'b1, "fail is known at the end of the run");
     check(operation == OPERATIONS && sequence_errors == 0, "the run makes the 160 operations of march c-");
     failed = fail;
