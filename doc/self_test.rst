@@ -82,20 +82,19 @@ A run makes one operation a cycle, 160 in all, with CSB low in each. Up is addre
      - up
      - read 0
 
-The macro presents DOUT within its access time and holds it through writes, so a read is compared at the rising
-edge one cycle after the macro takes it. fail is set on the first wrong word and stays set. After the last read
-the self-test deselects the macro for one cycle, compares that read and raises done, 162 cycles after the edge
-that took start. A start during a run begins a new run. Leaving test mode ends a run without done, and the macro
+The macro presents DOUT within its access time and holds it through writes, so a read is compared at the rising edge
+one cycle after the macro takes it. fail is set on the first wrong word and stays set. After the last read the
+self-test deselects the macro for one cycle, compares that read and raises done at the 161st rising edge after the
+one that took start. A start during a run begins a new run. Leaving test mode ends a run without done, and the macro
 then sees the functional inputs at once.
 
 Trim procedure
 --------------
 
 The tester holds test_mode high and, for each code from 0 upward, loads the code through trim_in and trim_load,
-pulses start and waits for done. The first code at which fail stays low, plus one guard step, is kept. A part
-whose first pass is above code 6, or that passes at no code, is rejected. start alone clears done and fail, and
-loading a code changes nothing else, so rst_n is never needed between codes and the code under test is the one on
-TRIM.
+pulses start and waits for done. The first code at which fail stays low, plus one guard step, is kept. A part whose
+first pass is above code 6, or that passes at no code, is rejected. start alone clears done and fail, and loading a
+code changes nothing else, so rst_n is never needed between codes and the code under test is the one on TRIM.
 
 Reload after reset
 ------------------
@@ -108,25 +107,26 @@ Testbench
 ---------
 
 ``benches/bist/wisrep_bist_tb.sv`` runs the self-test in Icarus Verilog against ``benches/bist/memory_model.sv``, a
-behavioural 16 by 16 memory that registers its inputs at the rising edge, drives DOUT unknown 1 ns after the edge
-of a read and with the word 4 ns after it, and holds DOUT through writes and deselected cycles. Below a set code on
+behavioural 16 by 16 memory that registers its inputs at the rising edge, drives DOUT unknown 1 ns after the edge of
+a read and with the word 4 ns after it, and holds DOUT through writes and deselected cycles. Below a set code on
 TRIM the model reads bit 15 of word 15 inverted. ``tools/bist_bench.sh`` compiles and runs the testbench and is the
 command bench ``bist``. It exits non-zero when iverilog or vvp is missing, compilation fails, vvp fails, or either
-figure is not printed exactly once. The testbench stops with an error after 12,000 cycles (a whole run takes about
-7,900), so a hung run prints no figures. ``failures`` counts the failed checks and ``unknown_outputs`` the output
-bits that are unknown or floating at four points: during reset with test_mode low and high, and after reset in
-test mode and out of it. Every input but dout is known during reset, and dout is unknown because the macro has
-not been read since power-up.
+figure is not printed exactly once. The testbench stops with an error after 12,000 cycles (all of its runs together
+take about 7,900), so a hung run prints no figures. ``failures`` counts the failed checks and ``unknown_outputs``
+the output bits that are unknown or floating at four points: during reset with test_mode low and high, and after
+reset in test mode and out of it. Every input but dout is known during reset, and dout is unknown because the macro
+has not been read since power-up.
 
-Every run checks that start clears done and fail, that TRIM holds the loaded code, that the macro takes exactly
-the 160 operations of the table above in order, and that done and fail hold after the run. The testbench also
-checks the pass-through of every functional input, the SoC load and reload, the reset value of the trim register,
-and a run ended by leaving test mode.
+Every run checks that start clears done and fail, that TRIM holds the loaded code, that the macro takes exactly the
+160 operations of the table above in order, that done rises at the 161st edge, and that done and fail hold after the
+run. The testbench also checks the
+pass-through of every functional input, the SoC load and reload, the reset value of the trim register, and a run
+ended by leaving test mode.
 
 Each fault case starts from a memory that holds 0 in every word, which is what a passing run leaves. The first six
-faults are each caught by one comparison alone, and the write disturb also needs element 0, because that is the
-only write of 0 to a cell that holds 0. The idempotent coupling faults force the victim when the aggressor bit,
-in the same bit position, changes to the given value.
+faults are each caught by one comparison alone, and the write disturb also needs element 0, because that is the only
+write of 0 to a cell that holds 0. The idempotent coupling faults force the victim when the aggressor bit, in the
+same bit position, changes to the given value.
 
 .. list-table:: Fault cases
    :header-rows: 1
@@ -169,9 +169,9 @@ in the same bit position, changes to the given value.
      - reads in elements 1 to 4
 
 Without element 1, 2, 3 or 4 a good memory fails, because the next element reads the value that the missing one
-should have written. The good memory also runs from a seeded random content, which fails without element 0. The
-trim procedure runs against memories that read wrong below codes 0, 3, 6, 7 and 8, which must keep codes 1, 4 and
-7 and reject the last two.
+should have written. The good memory also runs from a seeded random content, which fails without element 0. The trim
+procedure runs against memories that read wrong below codes 0, 3, 6, 7 and 8, which must keep codes 1, 4 and 7 and
+reject the last two.
 
 Two planted faults patch ``rtl/wisrep_bist.sv`` and must fail the row ``bist_bench``.
 ``tests/faults/bist_drop_element.patch`` ends the run after element 4, and
@@ -180,13 +180,14 @@ Two planted faults patch ``rtl/wisrep_bist.sv`` and must fail the row ``bist_ben
 Results
 -------
 
-``signoff sim signoff/wisrep.toml bist --corner tt`` on the RTL of commit 5c5ec8e printed ``failures = 0`` and
-``unknown_outputs = 0``, and the whole testbench took under 1 s of CPU time. The two planted faults each gave
-``failures = 47``. Copies of the RTL with each element dropped in turn, and with the read of each element from 1
-to 5 dropped in turn, were run through the same testbench. Each dropped read let exactly its own fault cases of the
-table through, dropped elements 0 and 5 let their fault cases through, and every copy also failed the check of the
-160 operations.
+``signoff sim signoff/wisrep.toml bist --corner tt`` with the RTL of commit 2d7df33 and the testbench of commit
+b9735ea printed ``failures = 0`` and ``unknown_outputs = 0`` in 2.2 s of CPU time. Each planted fault gave
+``failures = 93`` through ``signoff run --only faults`` on a scratch copy whose configuration held these two faults
+alone. Copies of the same RTL with each element dropped in turn, and with the read of each of elements 1 to 4
+dropped in turn, were run through the same testbench. Each dropped read let exactly its own fault cases of the table
+through, dropping element 0 or 5 let its own fault case through, dropping element 1, 2, 3 or 4 failed the good
+memory, and every copy failed the check of the 160 operations.
 
-``make bist-synth`` (Yosys ``synth`` with ``read_slang``) infers no latch and gives 139 generic cells, of which 20
-are flip-flops. Mapped onto the sky130_fd_sc_hd typical library with ``dfflibmap`` and ``abc``, the design
-took 142 cells and 1,152 um2 on the commit before the reset synchronizer was added.
+``make bist-synth`` (Yosys ``synth`` after ``read_slang``) infers no latch and gives 139 generic cells, of which 20
+are flip-flops. Mapped onto the sky130_fd_sc_hd typical library (``sky130_fd_sc_hd__tt_025C_1v80``) with
+``dfflibmap`` and ``abc``, the design takes 146 cells and 1,205 um2 of cell area before placement.
