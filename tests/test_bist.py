@@ -13,10 +13,6 @@ SCRIPT = ROOT / "tools" / "bist_bench.sh"
 RTL = ROOT / "rtl" / "wisrep_bist.sv"
 FIGURE = re.compile(r"^(failures|unknown_outputs) = (\d+)$", re.M)
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
-                                reason="Icarus Verilog is not installed")
-
-
 def run_bench(tmp_path, **settings):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"), **settings)
     for name in ("IVERILOG", "VVP", "BIST_RTL", "BIST_CYCLE_LIMIT", "BIST_VVP_OUTPUT", "BIST_VVP_STATUS"):

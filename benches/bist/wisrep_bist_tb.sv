@@ -296,18 +296,16 @@ module wisrep_bist_tb;
     memory.fill_random(32'd2741);
     expect_pass("a good memory from random content");
 
-    // Each fault below is caught by one comparison alone, so dropping that comparison or its element lets it
-    // through. The write disturb needs up (w0), because it is the only write of 0 to a cell holding 0.
-    // Aggressor before victim in address order is "aggressor below".
+    // faults caught by one comparison alone, named beside each, from all zero (below is a lower address)
     memory.fill_zero();
 
-    memory.fault = memory.WRITE_DISTURB;  // up (w0), read in up (r0, w1)
+    memory.fault = memory.WRITE_DISTURB;  // up (r0, w1), sensitised only by up (w0)
     memory.fault_word = 4'd7;
     memory.fault_bit = 4'd3;
     memory.fault_value = 1'b0;
     expect_caught("a write of 0 that flips a cell holding 0");
 
-    memory.fault = memory.COUPLING;  // aggressor below rises, victim to 1: up (r0, w1) alone
+    memory.fault = memory.COUPLING;  // aggressor below rises, victim to 1: up (r0, w1)
     memory.aggressor_word = 4'd2;
     memory.fault_word = 4'd11;
     memory.fault_bit = 4'd15;
@@ -315,7 +313,7 @@ module wisrep_bist_tb;
     memory.fault_value = 1'b1;
     expect_caught("coupling, aggressor below rising sets the victim");
 
-    memory.fault = memory.COUPLING;  // aggressor below falls, victim to 0: up (r1, w0) alone
+    memory.fault = memory.COUPLING;  // aggressor below falls, victim to 0: up (r1, w0)
     memory.aggressor_word = 4'd0;
     memory.fault_word = 4'd15;
     memory.fault_bit = 4'd8;
@@ -323,7 +321,7 @@ module wisrep_bist_tb;
     memory.fault_value = 1'b0;
     expect_caught("coupling, aggressor below falling clears the victim");
 
-    memory.fault = memory.COUPLING;  // aggressor above rises, victim to 1: down (r0, w1) alone
+    memory.fault = memory.COUPLING;  // aggressor above rises, victim to 1: down (r0, w1)
     memory.aggressor_word = 4'd13;
     memory.fault_word = 4'd4;
     memory.fault_bit = 4'd0;
@@ -331,7 +329,7 @@ module wisrep_bist_tb;
     memory.fault_value = 1'b1;
     expect_caught("coupling, aggressor above rising sets the victim");
 
-    memory.fault = memory.COUPLING;  // aggressor above falls, victim to 0: down (r1, w0) alone
+    memory.fault = memory.COUPLING;  // aggressor above falls, victim to 0: down (r1, w0)
     memory.aggressor_word = 4'd15;
     memory.fault_word = 4'd14;
     memory.fault_bit = 4'd6;
@@ -339,7 +337,7 @@ module wisrep_bist_tb;
     memory.fault_value = 1'b0;
     expect_caught("coupling, aggressor above falling clears the victim");
 
-    memory.fault = memory.COUPLING;  // aggressor below falls, victim to 1: up (r0) at the end alone
+    memory.fault = memory.COUPLING;  // aggressor below falls, victim to 1: final up (r0)
     memory.aggressor_word = 4'd5;
     memory.fault_word = 4'd9;
     memory.fault_bit = 4'd12;
