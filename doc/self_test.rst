@@ -181,7 +181,7 @@ Results
 -------
 
 ``signoff sim signoff/wisrep.toml bist --corner tt`` with the RTL of commit 2d7df33 and the testbench of commit
-b9735ea printed ``failures = 0`` and ``unknown_outputs = 0`` in 2.2 s of CPU time. Each planted fault gave
+94108f0 printed ``failures = 0`` and ``unknown_outputs = 0`` in 2.2 s of CPU time. Each planted fault gave
 ``failures = 93`` through ``signoff run --only faults`` on a scratch copy whose configuration held these two faults
 alone. Copies of the same RTL with each element dropped in turn, and with the read of each of elements 1 to 4
 dropped in turn, were run through the same testbench. Each dropped read let exactly its own fault cases of the table
