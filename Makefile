@@ -11,7 +11,7 @@ STEP_CORNER ?= tt
 REPLICA_CORNER ?= tt
 
 .PHONY: all deps netlist sim-pattern test signoff check-predecoder-swap step-check trim-threshold layout-core \
-	supply-breakdown crossings replica-codes mismatch-replica
+	supply-breakdown crossings replica-codes mismatch-replica flow
 
 all: netlist
 
@@ -84,3 +84,7 @@ mismatch-replica: deps netlist $(LAYOUT_CORE)
 	$(PYTHON) -m wisrep_bench.mismatch_replica build/mismatch_replica/run/spec/replica > build/mismatch_replica/summary.txt || status=1; \
 	cat build/mismatch_replica/summary.txt; \
 	exit $$status
+
+# the self-test through the stock OpenROAD flow into build/flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) tools/flow.py
