@@ -134,7 +134,7 @@ Results
 -------
 
 From ``signoff sim signoff/wisrep.toml flow --corner tt`` on the flow files of commit 48796d4 with
-``rtl/wisrep_bist.sv`` of commit 108bffd, timed on the extracted layout of the routed block.
+``rtl/wisrep_bist.sv`` of commit 2d7df33, timed on the extracted layout of the routed block.
 
 .. list-table::
    :header-rows: 1
@@ -146,19 +146,20 @@ From ``signoff sim signoff/wisrep.toml flow --corner tt`` on the flow files of c
      - 0
      - 0
    * - Setup slack, slow
-     - 2.708 ns
+     - 2.696 ns
      - at least 0
    * - Hold slack, slow
-     - 0.608 ns
+     - 0.222 ns
      - at least 0
    * - Setup slack, fast
-     - 11.160 ns
+     - 11.178 ns
      - at least 0
    * - Hold slack, fast
-     - 0.141 ns
+     - 0.127 ns
      - at least 0
 
-The block has 358 cells without filler cells: 18 registers, 131 logic cells and inverters, 4 clock tree cells,
-50 tap cells and 155 buffers from timing repair, of which 71 are hold delay cells. The die is 68.9 um by 68.9 um
-(4,746.5 um2) with the standard cells at 61 % of the core. The run took 173 s of wall time and 230 s of CPU time
-(user and system, ``/usr/bin/time``) with ``NUM_CORES`` at 2.
+The block has 373 cells without filler cells: 20 registers, 139 logic cells and inverters, 4 clock tree cells,
+52 tap cells and 158 buffers from timing repair, of which 73 are hold delay cells. The die is 69.6 um by 69.6 um
+(4,849.7 um2) with the standard cells at 59 % of the core. The worst hold path at the slow corner is the removal
+check of the synchronised reset. The run took 189 s of wall time and 249 s of CPU time (user and system,
+``/usr/bin/time``) with ``NUM_CORES`` at 2.
