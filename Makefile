@@ -11,7 +11,7 @@ STEP_CORNER ?= tt
 REPLICA_CORNER ?= tt
 
 .PHONY: all deps netlist sim-pattern test signoff check-predecoder-swap step-check trim-threshold layout-core \
-	supply-breakdown crossings replica-codes mismatch-replica register-timing bist bist-synth
+	supply-breakdown crossings replica-codes mismatch-replica register-timing bist bist-synth flow
 
 all: netlist
 
@@ -104,3 +104,7 @@ bist-synth:
 	@! grep -q '^Warning:' build/bist/synth.log || { echo "yosys warned, see build/bist/synth.log"; exit 1; }
 	@! grep -qE '[$$]_DLATCH|[Ll]atch inferred' build/bist/synth.log || { echo "yosys inferred a latch"; exit 1; }
 	@grep -E '^ +[0-9]+ cells$$' build/bist/synth.log | tail -1
+
+# the self-test through the stock OpenROAD flow into build/flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) tools/flow.py
