@@ -79,8 +79,8 @@ take a derate of 0.95 early and 1.05 late, in the flow as well as in the timing 
      - input delay 0 ns
    * - ``csb``, ``web``, ``addr``, ``din``, ``trim``
      - macro input registers
-     - output delay 1.0 ns, an assumed setup time
-     - output delay -0.5 ns, an assumed hold time
+     - output delay 1.0 ns, a setup time with margin
+     - output delay -0.5 ns, a hold time with margin
    * - every other input
      - tester and SoC
      - input delay 6 ns (30 % of the period)
@@ -90,11 +90,12 @@ take a derate of 0.95 early and 1.05 late, in the flow as well as in the timing 
      - output delay 6 ns (30 % of the period)
      - output delay 0 ns
 
-The setup and hold times of the macro's input registers are not characterised, so 1.0 ns and 0.5 ns are assumed.
-They must be replaced once the macro's registers are characterised. Note that the hold time, with the earliest
-tester and SoC input at 0 ns, makes the flow insert delay cells on the paths that pass ``csb_i``, ``web_i``,
-``addr_i``, ``din_i`` and ``test_mode`` to the macro pins, and these paths then set the worst setup slack at the slow
-corner.
+The ``register_timing`` testbench (``make register-timing``, the datasheet's register timing) gives the macro's
+input registers at most -0.16 ns of setup and 0.39 ns of hold at the pins over the five corners, on the schematic,
+so the budgets of 1.0 ns and 0.5 ns keep a margin on both. TRIM is not registered in the macro and must be static
+while the macro runs, so its budget is only a bound. Note that the hold budget, with the earliest tester and SoC
+input at 0 ns, makes the flow insert delay cells on the paths that pass ``csb_i``, ``web_i``, ``addr_i``, ``din_i``
+and ``test_mode`` to the macro pins, and these paths then set the worst setup slack at the slow corner.
 
 Timing and figures
 ------------------
