@@ -91,6 +91,10 @@ PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff r
 | `make replica-codes` | the replica bench at all eight codes at `REPLICA_CORNER`, on a copy (CI runs codes 0 and 4) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (`tools/crossings.toml`) |
 | `make mismatch-replica` | the replica bench at code 4 in 20 fixed-seed mismatch samples at tt (`tools/mismatch_replica.toml`) |
+| `make bist` | the self-test's Icarus testbench, which must end with no failed check and no unknown output |
+| `make bist-synth` | the self-test through Yosys synthesis, which must infer no latch and warn of nothing |
+| `make flow` | the self-test through the stock OpenROAD flow into `build/flow`, timed at the slow and fast Liberty corners |
+| `make register-timing` | setup and hold of the input registers at the five corners (`tools/datasheet.toml`) |
 
 ## Layout of the sources
 
@@ -98,8 +102,10 @@ PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff r
 |---|---|
 | `xschem/` | the leaf cells bitcell, replica_cell, precharge, replica_precharge, write_driver, sense_amp, dout_latch, dff, nand2, nand3, wl_driver, trim_load, write_bank, control |
 | `spice/` | column, row_decoder, replica_column and wisrep, with the estimated wire loads of the nets that each level owns |
-| `benches/` | ngspice decks: pattern (generated), snm, write_trip, offset, replica, write_margin, column_cells, and sense_resolve and replica_discharge for the drawn core, and `replica_circuit.spice`, the circuit that the replica and trim benches share |
+| `benches/` | ngspice decks (pattern, which is generated, snm, write_trip, offset, replica, write_margin, column_cells and register_timing, and sense_resolve and replica_discharge for the drawn core), `replica_circuit.spice`, the circuit that the replica and trim benches share, and in `bist/` the self-test's testbench and behavioural memory |
 | `layout/` | the Magic Tcl script that draws the core |
+| `rtl/` | `wisrep_bist`, the March C- self-test with the trim register |
+| `flow/` | the stock flow's configuration, the self-test's SDC, the step after clock tree synthesis and the timing script |
 | `wisrep_bench/` | the pattern's stimulus and measurement, the trim procedure with its command bench, the step-control comparison, the supply breakdown and the spread of the replica mismatch run |
 | `signoff/` | the macro's configuration with the locked limits, the two configurations of the drawn core, and the pending list |
 | `tests/` | pytest cases, the planted faults and their own test inputs |
