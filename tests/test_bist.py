@@ -81,7 +81,11 @@ def test_missing_vvp_fails(tmp_path):
 
 
 def test_compile_error_fails(tmp_path):
-    result = run_bench(tmp_path, BIST_RTL=str(CASES / "wisrep_bist_truncated.sv"))
+    # the design cut off in the middle of a statement
+    source = (ROOT / "rtl" / "wisrep_bist.sv").read_text()
+    truncated = tmp_path / "wisrep_bist_truncated.sv"
+    truncated.write_text(source[:source.index("done    <= 1'b0;") + len("done    <=")])
+    result = run_bench(tmp_path, BIST_RTL=str(truncated))
     assert result.returncode != 0
     assert "compilation failed" in result.stderr
     assert not FIGURE.search(result.stdout)

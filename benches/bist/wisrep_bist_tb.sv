@@ -179,6 +179,17 @@ module wisrep_bist_tb;
     memory.fill_zero();
   endtask
 
+  task automatic expect_coupling_caught(input logic [3:0] aggressor, input logic [3:0] victim, input logic [3:0] bit_index,
+                                        input logic aggressor_value, input logic victim_value, input string name);
+    memory.fault = memory.COUPLING;
+    memory.aggressor_word = aggressor;
+    memory.fault_word = victim;
+    memory.fault_bit = bit_index;
+    memory.aggressor_value = aggressor_value;
+    memory.fault_value = victim_value;
+    expect_caught(name);
+  endtask
+
   // tester's trim search against a memory that misreads below threshold
   task automatic trim_procedure(input int threshold, input int expected_keep);
     logic failed;
@@ -305,45 +316,20 @@ module wisrep_bist_tb;
     memory.fault_value = 1'b0;
     expect_caught("a write of 0 that flips a cell holding 0");
 
-    memory.fault = memory.COUPLING;  // aggressor below rises, victim to 1: up (r0, w1)
-    memory.aggressor_word = 4'd2;
-    memory.fault_word = 4'd11;
-    memory.fault_bit = 4'd15;
-    memory.aggressor_value = 1'b1;
-    memory.fault_value = 1'b1;
-    expect_caught("coupling, aggressor below rising sets the victim");
+    // aggressor below rises, victim to 1: up (r0, w1)
+    expect_coupling_caught(4'd2, 4'd11, 4'd15, 1'b1, 1'b1, "coupling, aggressor below rising sets the victim");
 
-    memory.fault = memory.COUPLING;  // aggressor below falls, victim to 0: up (r1, w0)
-    memory.aggressor_word = 4'd0;
-    memory.fault_word = 4'd15;
-    memory.fault_bit = 4'd8;
-    memory.aggressor_value = 1'b0;
-    memory.fault_value = 1'b0;
-    expect_caught("coupling, aggressor below falling clears the victim");
+    // aggressor below falls, victim to 0: up (r1, w0)
+    expect_coupling_caught(4'd0, 4'd15, 4'd8, 1'b0, 1'b0, "coupling, aggressor below falling clears the victim");
 
-    memory.fault = memory.COUPLING;  // aggressor above rises, victim to 1: down (r0, w1)
-    memory.aggressor_word = 4'd13;
-    memory.fault_word = 4'd4;
-    memory.fault_bit = 4'd0;
-    memory.aggressor_value = 1'b1;
-    memory.fault_value = 1'b1;
-    expect_caught("coupling, aggressor above rising sets the victim");
+    // aggressor above rises, victim to 1: down (r0, w1)
+    expect_coupling_caught(4'd13, 4'd4, 4'd0, 1'b1, 1'b1, "coupling, aggressor above rising sets the victim");
 
-    memory.fault = memory.COUPLING;  // aggressor above falls, victim to 0: down (r1, w0)
-    memory.aggressor_word = 4'd15;
-    memory.fault_word = 4'd14;
-    memory.fault_bit = 4'd6;
-    memory.aggressor_value = 1'b0;
-    memory.fault_value = 1'b0;
-    expect_caught("coupling, aggressor above falling clears the victim");
+    // aggressor above falls, victim to 0: down (r1, w0)
+    expect_coupling_caught(4'd15, 4'd14, 4'd6, 1'b0, 1'b0, "coupling, aggressor above falling clears the victim");
 
-    memory.fault = memory.COUPLING;  // aggressor below falls, victim to 1: final up (r0)
-    memory.aggressor_word = 4'd5;
-    memory.fault_word = 4'd9;
-    memory.fault_bit = 4'd12;
-    memory.aggressor_value = 1'b0;
-    memory.fault_value = 1'b1;
-    expect_caught("coupling, aggressor below falling sets the victim");
+    // aggressor below falls, victim to 1: final up (r0)
+    expect_coupling_caught(4'd5, 4'd9, 4'd12, 1'b0, 1'b1, "coupling, aggressor below falling sets the victim");
 
     // classical faults that several comparisons catch
     memory.fault = memory.STUCK;
