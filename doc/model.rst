@@ -59,7 +59,9 @@ registers, because RWL and WL both follow CKD and the CKB edge cancels in t_skew
 The offset deck sets ``MC_MM_SWITCH=1`` and its own seed after the header. Every instance draws separately (no
 ``m=``), and the bisection runs on all 50 at once, with each differential source changed by ``alter`` between
 transients. Without mismatch every instance gives the nominal offset of the extracted amplifier (-8.2 mV at tt,
-as the offset bench gives), and a rerun gives the same samples. The timeline is that of ``benches/offset.sp``,
+as the offset bench gives). Two runs with 12 and 50 instances gave the same first 12 samples within the bisection
+step, so each instance keeps its draw from run to run. The deck's seed is 1, the header's own, so whether a later
+``.option seed`` replaces the header's was not checked. The timeline is that of ``benches/offset.sp``,
 because a draw compressed into 0.5 ns doubled the spread of the samples. The offset is fitted at the corner and
 used at the tester's condition too.
 
