@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from wisrep_bench.stimulus import ROOT
-from wisrep_bench.trim import LOG_ERRORS
+from wisrep_bench.trim import LOG_ERRORS, environment
 from wisrep_bench.waves import BenchError, first_between, read_wrdata
 
 from . import decks, equations, fit
@@ -143,22 +143,12 @@ def measure_replica(path, codes, vdd):
     return found
 
 
-def environment():
-    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set; signoff runs this bench")
-    try:
-        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    except ValueError:
-        raise BenchError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
-
-
 def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
 def run():
-    vdd, temp = environment()
+    vdd, temp = environment(ENVIRONMENT)
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     conditions = [decks.Condition("corner", vdd, temp), decks.Condition("tester", decks.TESTER_VDD, decks.TESTER_TEMP)]

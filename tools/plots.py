@@ -81,15 +81,78 @@ def model_fits(folders):
     return fits
 
 
+def model_points(fit):
+    """Model dv and failure probability at each code for the read of 0 and of 1, at the corner's condition."""
+    table = fit["conditions"]["corner"]["model"]
+    codes = sorted({int(key.split()[0][4:]) for key in table})
+    rows = {read: [table[f"code{code} read{read}"] for code in codes] for read in (0, 1)}
+    return codes, rows
+
+
+def measured_points(fit):
+    """Transient dv at each compared code, every read, from the replica circuit."""
+    points = []
+    for name, value in fit["measured_mv"].items():
+        points.append((int(name.split()[0][4:]), value))
+    return points
+
+
+def dv_against_code(fits, out):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        fit = fits[corner]
+        codes, rows = model_points(fit)
+        colour = COLOURS[corner]
+        axis.plot(codes, [row["dv"] * 1e3 for row in rows[0]], "-", color=colour, linewidth=1.2, label=f"{corner}, model")
+        axis.plot(codes, [row["dv"] * 1e3 for row in rows[1]], ":", color=colour, linewidth=1.0)
+        measured = measured_points(fit)
+        axis.plot([code for code, _ in measured], [value for _, value in measured], "o", color=colour,
+                  markersize=4, fillstyle="none")
+    axis.axhspan(80, 250, color="0.9", zorder=0)
+    axis.set_xlabel("TRIM code", fontsize=8)
+    axis.set_ylabel("differential at SAE (mV)", fontsize=8)
+    axis.set_title("Model (lines, read of 0 solid, read of 1 dotted) and replica circuit (circles), five corners",
+                   fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, ncol=5, loc="upper left", frameon=False)
+    figure.tight_layout()
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
+
+
+def fail_against_code(fits, out):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        codes, rows = model_points(fits[corner])
+        worst = [max(rows[0][k]["fail"], rows[1][k]["fail"], 1e-300) for k in range(len(codes))]
+        axis.semilogy(codes, worst, "-o", color=COLOURS[corner], markersize=3, linewidth=1.0, label=corner)
+    axis.axhline(1e-6, color="0.5", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("TRIM code", fontsize=8)
+    axis.set_ylabel("read failure probability per bit", fontsize=8)
+    axis.set_title("Model, the weaker of the reads of 0 and 1, at each corner's supply and temperature", fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7, ncol=5, frameon=False)
+    figure.tight_layout()
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--pattern", help="run folder of the pattern bench at tt")
+    parser.add_argument("--model", nargs="*", default=[], help="run folders of the model bench, one a corner")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     args = parser.parse_args(argv)
     out = Path(args.out)
     try:
         if args.pattern:
             read_write_cycle(args.pattern, out / "read_write_cycle.png")
+        if args.model:
+            fits = model_fits(args.model)
+            dv_against_code(fits, out / "dv_code.png")
+            fail_against_code(fits, out / "read_fail.png")
     except BenchError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

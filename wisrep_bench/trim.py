@@ -326,8 +326,8 @@ def run(vdd, temp):
     return kept, result
 
 
-def environment():
-    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
+def environment(names=ENVIRONMENT):
+    missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"{', '.join(missing)} not set; signoff runs this bench")
     try:
