@@ -55,7 +55,7 @@ every failed row in `signoff/pending`.
 | Write pulse over far-cell flip time (`write_pulse`, own) | at least 2 | 2.28 | ff | up to 2.91 | met |
 | Wordline during the supply ramp (`ramp_wordline`, own) | at most 100 mV | 98.1 mV | ss | from 71.7 mV | met |
 
-The model, the self-test logic and its flow rows are not built yet and are not measured. The trim search, which runs
+In the whole CI run on a clean clone of commit a6db91a every transistor figure above was the same. The self-test bench and reset test ended with 0 failed checks and 0 unknown outputs, the flow routed it with 0 violations and slacks of at least 0.127 ns, and the model missed model_agreement with 20.95 to 23.2 mV against 20 mV (doc/model.rst, listed). The datasheet is doc/datasheet.rst. The trim search, which runs
 on the replica testbench's circuit, kept code 1 at every corner. At the crossings of the supply, temperature and MIM
 ranges, which CI does not run, the default code gives 72.8 mV at ff with MIM capacitance high (`doc/crossings.rst`,
 listed as `crossings`).
@@ -95,6 +95,7 @@ PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff r
 | `make bist-synth` | the self-test through Yosys synthesis, which must infer no latch and warn of nothing |
 | `make flow` | the self-test through the stock OpenROAD flow into `build/flow`, timed at the slow and fast Liberty corners |
 | `make register-timing` | setup and hold of the input registers at the five corners (`tools/datasheet.toml`) |
+| `python3 tools/plots.py` | the datasheet's plots from named run folders (`--pattern`, `--model`), with matplotlib, which CI does not install |
 
 ## Layout of the sources
 
@@ -105,6 +106,7 @@ PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff r
 | `benches/` | ngspice decks (pattern, which is generated, snm, write_trip, offset, replica, write_margin, column_cells and register_timing, and sense_resolve and replica_discharge for the drawn core), `replica_circuit.spice`, the circuit that the replica and trim benches share, and in `bist/` the self-test's testbench and behavioural memory |
 | `layout/` | the Magic Tcl script that draws the core |
 | `rtl/` | `wisrep_bist`, the March C- self-test with the trim register |
+| `model/` | the model of offset and noise and its command bench (`python3 -m model.bench`) |
 | `flow/` | the stock flow's configuration, the self-test's SDC, the step after clock tree synthesis and the timing script |
 | `wisrep_bench/` | the pattern's stimulus and measurement, the trim procedure with its command bench, the step-control comparison, the supply breakdown and the spread of the replica mismatch run |
 | `signoff/` | the macro's configuration with the locked limits, the two configurations of the drawn core, and the pending list |
@@ -112,6 +114,8 @@ PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff r
 | `doc/` | the design review table, cell stability, sense timing, the trim procedure, step control, crossings, supply current, notes on design failures and a picture of the core |
 
 ## CI time
+
+The whole `.ci/run` on a clean clone of commit a6db91a, with the model and the flow, passed (exit 0, 389 tests, `wisrep` SIGNOFF OPEN) in 3,031 s on 8 cores and used 18,392 s of CPU time, above the 8,000 s limit (`ci_budget`). The figures below are from the earlier run on commit e11aa1f.
 
 The last whole `.ci/run`, on a clean clone of commit e11aa1f in /tmp/clean with an empty HOME, passed (exit status
 0, 340 tests, `wisrep` SIGNOFF OPEN with every failed row in `signoff/pending`, both drawn-core configurations
