@@ -15,8 +15,8 @@ spec = importlib.util.spec_from_file_location("flow_script", ROOT / "tools" / "f
 flow = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(flow)
 
-STA_SLOW = (CASES / "flow_sta_slow.log").read_text()
-ROUTE_LOG = (CASES / "flow_route.log").read_text()
+STA_SLOW = (CASES / "flow_sta_slow.txt").read_text()
+ROUTE_LOG = (CASES / "flow_route.txt").read_text()
 DRC_REPORT = (CASES / "flow_route_drc.rpt").read_text()
 
 
@@ -89,12 +89,12 @@ def test_route_log_without_a_count_fails():
 
 
 def test_antenna_count():
-    assert flow.antenna_violations((CASES / "flow_antennas.log").read_text()) == 0
+    assert flow.antenna_violations((CASES / "flow_antennas.txt").read_text()) == 0
     assert flow.antenna_violations("[INFO ANT-0002] Found 3 net violations.\n") == 3
 
 
 def test_antenna_log_without_a_count_fails():
-    log = (CASES / "flow_antennas.log").read_text()
+    log = (CASES / "flow_antennas.txt").read_text()
     with pytest.raises(flow.FlowError):
         flow.antenna_violations(log.replace("Found 0 net violations.", "Found net violations."))
 
