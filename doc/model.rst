@@ -137,3 +137,51 @@ conducts for 124 ps before the trip at code 0 where the replica term allows 86 p
 slowly in the transient than the array cell's DC current predicts. The bitline side shows the same, with an
 effective read current near 36 uA against 42 uA. The cause has not been traced, and ``model_agreement`` is not
 met at tt. The run takes 382 s of CPU, above the 150 s aimed at.
+
+Results of the CI run
+---------------------
+
+The whole CI run on a clean clone of commit a6db91a ran the model bench at the five corners. The model figures come
+from the model, the transient figures from the replica circuit with the core extracted, both in mV at code 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kept code (model)
+     - Model, read of 0
+     - Transient, reads of 0 after a write and after a read
+     - Transient, reads of 1 after a write and after a read
+     - dv_error_mv
+   * - tt
+     - 1
+     - 119.0
+     - 132.3, 127.0
+     - 119.4, 114.6
+     - 23.2
+   * - ss
+     - 2
+     - 96.8
+     - 114.9, 117.8
+     - 96.0, 101.7
+     - 21.0
+   * - ff
+     - 1
+     - 155.9
+     - 168.1, 165.4
+     - 154.0, 151.7
+     - 22.7
+   * - sf
+     - 1
+     - 120.9
+     - 134.6, 133.3
+     - 123.0, 121.7
+     - 22.7
+   * - fs
+     - 1
+     - 94.5
+     - 104.7, 100.3
+     - 91.3, 88.5
+     - 22.3
+
+``model_agreement`` is therefore not met at any corner (``doc/failures/model_agreement.rst``).

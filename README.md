@@ -115,30 +115,27 @@ PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff r
 
 ## CI time
 
-The whole `.ci/run` on a clean clone of commit a6db91a, with the model and the flow, passed (exit 0, 389 tests, `wisrep` SIGNOFF OPEN) in 3,031 s on 8 cores and used 18,392 s of CPU time, above the 8,000 s limit (`ci_budget`). The figures below are from the earlier run on commit e11aa1f.
-
-The last whole `.ci/run`, on a clean clone of commit e11aa1f in /tmp/clean with an empty HOME, passed (exit status
-0, 340 tests, `wisrep` SIGNOFF OPEN with every failed row in `signoff/pending`, both drawn-core configurations
-SIGNOFF PASS, lock not applicable there because no shared/ lies beside /tmp/clean). Its figures are those of the
-results table. It took 1,851 s on the 8 cores and 24 GB of this machine and used 10,601 s of CPU time (user and
-system time of `.ci/run` and everything that it started, from `/usr/bin/time`), nearly all in ngspice. That is above
-the 8,000 s that must not be exceeded and the 7,000 s aimed at, so CI does not fit a 2-core machine yet (`ci_budget`
-in `signoff/pending`). Nothing else ran on the machine, so `SIGNOFF_JOBS` (from the cores and the memory available
-at the start, at 3.8 GB a macro run) let all five pattern corners run at once. The time of each bench in that run
-was:
+The whole `.ci/run` on a clean clone of commit a6db91a in /tmp/clean with an empty HOME passed (exit status 0, 389
+tests, `wisrep` SIGNOFF OPEN with every failed row in `signoff/pending`, both drawn-core configurations SIGNOFF
+PASS, lock not applicable there because no shared/ lies beside /tmp/clean). It took 3,031 s on the 8 cores and
+24 GB of this machine and used 18,392 s of CPU time (user and system time of `.ci/run` and everything that it
+started, from `/usr/bin/time`). That is far above the 8,000 s that must not be exceeded, so CI does not fit a
+2-core machine (`ci_budget` in `signoff/pending`). Six signoff jobs ran at once, and the model bench (two ngspice
+sessions) and the flow (two cores) ran beside them, so the pattern runs took about half as long again as in the
+earlier run on commit e11aa1f (1,564 to 1,785 s each). The time of each bench in the run on a6db91a, from the first
+to the last file of each run folder (the pattern's from the elapsed time that `rusage` printed), was:
 
 | bench | tt | ss | ff | sf | fs | sum |
 |---|---|---|---|---|---|---|
-| pattern (66 cycles, elapsed time that `rusage` printed) | 1597 s | 1785 s | 1564 s | 1576 s | 1670 s | 8192 s |
-| trim (one session on the replica circuit) | 205 s | 205 s | 173 s | 194 s | 222 s | 999 s |
-| replica (codes 0 and 4) | 172 s | 158 s | 137 s | 151 s | 153 s | 771 s |
-| write_margin | 48 s | 45 s | 46 s | 50 s | 56 s | 245 s |
-| snm, write_trip | 1 s or less | | | | | |
+| pattern (66 cycles) | 2401 s | 2634 s | 2322 s | 2329 s | 2468 s | 12,154 s |
+| trim (one session on the replica circuit) | 351 s | 365 s | 343 s | 339 s | 327 s | 1,725 s |
+| model (block fits and the replica circuit transient) | 342 s | 346 s | 327 s | 307 s | 311 s | 1,633 s |
+| replica (codes 0 and 4) | 235 s | 224 s | 211 s | 210 s | 230 s | 1,110 s |
+| write_margin | 85 s | 76 s | 71 s | 72 s | 73 s | 377 s |
+| offset, 50 samples at tt | 409 s | | | | | 409 s |
+| flow (no corners, two cores) | 168 s | | | | | 168 s |
+| snm (55 runs), write_trip, bist | 60 s | | | | | 60 s |
+| sum of the benches | | | | | | 17,636 s |
 
-The times other than the pattern's run from the first to the last file of each run folder, and the 50 samples of
-`offset` at tt ran within about 220 s of wall time. The same work on commit 2942604, with another simulation on the
-machine and fewer jobs at once, used 9,083 s of CPU time (pattern 6,982 s, trim 884 s, replica 628 s, write_margin
-202 s), so the CPU time of a run grows by about a sixth when more macro runs share the memory bandwidth. Each pattern
-run simulates 1.38 us of the whole macro at trtol=0.5, a largest step of 1 ns and device bypass, which agreed with a
-20 ps reference at ss within 2.1 mV and 4.2 ps on commit b106a52 (`doc/step_control.rst`), and takes 30,400 to 35,000
-timepoints.
+Each pattern run simulates 1.38 us of the whole macro at trtol=0.5, a largest step of 1 ns and device bypass, which
+agreed with a 20 ps reference at ss within 2.1 mV and 4.2 ps on commit b106a52 (`doc/step_control.rst`).
