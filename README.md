@@ -115,6 +115,8 @@ PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff r
 
 ## CI time
 
+The last whole `.ci/run`, on a clean clone of commit a284b7a, passed with the same figures (exit 0, 389 tests, `wisrep` SIGNOFF OPEN, both drawn-core configurations SIGNOFF PASS) in 3,727 s and used 22,330 s of CPU time. The bench-by-bench times below come from the run on commit a6db91a, whose circuits and benches are the same.
+
 The whole `.ci/run` on a clean clone of commit a6db91a in /tmp/clean with an empty HOME passed (exit status 0, 389
 tests, `wisrep` SIGNOFF OPEN with every failed row in `signoff/pending`, both drawn-core configurations SIGNOFF
 PASS, lock not applicable there because no shared/ lies beside /tmp/clean). It took 3,031 s on the 8 cores and
