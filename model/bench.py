@@ -68,26 +68,31 @@ def fit_condition(folder, condition, timing_codes=decks.TIMING_CODES):
     vdd = condition.vdd
     steps = fit.load(folder / "steps.dat")
     trip = fit.trip_threshold(fit.load_sweep(folder / "trip.dat"), vdd)
-    ramps = fit.load(folder / "ramps.dat")
     bitline_sweep = fit.load_sweep(folder / "cell_bitline.dat")
-    weight = fit.gate_weight(fit.load_sweep(folder / "cell_gate.dat"), "i(vblgate)")
+    ramps = fit.load(folder / "ramps.dat")
     timing = fit.load(folder / "timing.dat")
 
+    cell_current = fit.cell_current(bitline_sweep, "i(vblcell)", vdd - READ_SWING, vdd)
+    loads = {0: fit.bitline_capacitance(steps, "v(stepa)", "i(vstepa)"),
+             1: fit.bitline_capacitance(steps, "v(stepb)", "i(vstepb)")}
     replica = {code: fit.swing_capacitance(ramps, f"v(rbl{code})", f"i(vrbl{code})", trip) for code in decks.CODES}
-    terms = {}
+    parameters = equations.Parameters(vdd=vdd, trip=trip, cell_current=cell_current,
+                                      replica_current=fit.replica_current(bitline_sweep, "i(vblcell)", trip, vdd),
+                                      bitline=loads[0], complement=loads[1], replica=replica, fixed={})
+    terms, fitted = {}, {0: {}, 1: {}}
     for index, code in enumerate(timing_codes):
         start = decks.CLOCK_RISE + index * decks.TIMING_PERIOD - decks.TIMING_PERIOD / 4
-        terms[code] = fit.fixed_time(timing, trip, vdd, weight, start)
-    parameters = equations.Parameters(
-        vdd=vdd,
-        trip=trip,
-        cell_current=fit.cell_current(bitline_sweep, "i(vblcell)", vdd - READ_SWING, vdd),
-        replica_current=fit.replica_current(bitline_sweep, "i(vblcell)", trip, vdd),
-        bitline=fit.bitline_capacitance(steps, "v(stepa)", "i(vstepa)"),
-        complement=fit.bitline_capacitance(steps, "v(stepb)", "i(vstepb)"),
-        replica=replica,
-        skew=equations.interpolated_skew({code: terms[code]["t_skew"] for code in terms}, replica),
-    )
+        found = fit.read_window(timing, trip, vdd, start)
+        # t_edge: what the slow RWL edge and the charge coupled into RBL add to the array cells' discharge;
+        # t_after: the bitline's conducting time, in full cell current, less the replica column's own trip
+        found["t_edge"] = found["array_replica"] - equations.replica_time(parameters, code)
+        for read in (0, 1):
+            found[f"t_after_read{read}"] = found[f"dv_read{read}"] * loads[read] / cell_current - found["replica"]
+            fitted[read][code] = found["t_edge"] + found[f"t_after_read{read}"]
+        terms[code] = found
+    for read in (0, 1):
+        for code, value in equations.interpolated(fitted[read], decks.CODES).items():
+            parameters.fixed[(code, read)] = value
     noise = {
         "latch_v": fit.latch_noise(folder / "latch_noise.txt"),
         "cell_a_per_root_hz": fit.spectrum_density(folder / "cell_noise.txt"),
@@ -97,7 +102,7 @@ def fit_condition(folder, condition, timing_codes=decks.TIMING_CODES):
 
 def noise_sigma(parameters, noise, code, read):
     """Latch-node noise with the precharge on, and the read cell's channel noise integrated over the window."""
-    window = equations.window(parameters, code)
+    window = equations.window(parameters, code, read)
     if window <= 0:
         raise BenchError(f"the model's window at code {code} is not positive")
     cell = noise["cell_a_per_root_hz"] * math.sqrt(window / 2) / parameters.load(read)
@@ -158,7 +163,7 @@ def run():
     for condition in conditions:
         place = folder / condition.name
         jobs += [
-            (place, "timing", decks.timing_deck(header, netlist, condition, DECODER), condition.temp),
+            (place, "timing", decks.timing_deck(header, netlist, condition, [DECODER, COLUMN]), condition.temp),
             (place, "blocks", decks.blocks_deck(header, netlist, condition, COLUMN), condition.temp),
             (place, "cells", decks.cells_deck(header, netlist, condition), condition.temp),
             (place, "noise", decks.noise_deck(header, netlist, condition, COLUMN), condition.temp),
@@ -210,7 +215,14 @@ def run():
     show("cblb_ff", parameters.complement * 1e15)
     for code in decks.CODES:
         show(f"crbl_code{code}_ff", parameters.replica[code] * 1e15)
-        show(f"t_skew_code{code}_ps", parameters.skew[code] * 1e12)
+        show(f"t_fixed_code{code}_ps", parameters.fixed[(code, 0)] * 1e12)
+        show(f"t_fixed_read1_code{code}_ps", parameters.fixed[(code, 1)] * 1e12)
+    for code, found in terms.items():
+        show(f"replica_trip_code{code}_ps", found["replica"] * 1e12)
+        show(f"array_replica_trip_code{code}_ps", found["array_replica"] * 1e12)
+        show(f"t_edge_code{code}_ps", found["t_edge"] * 1e12)
+        show(f"t_after_code{code}_ps", found["t_after_read0"] * 1e12)
+        show(f"t_after_read1_code{code}_ps", found["t_after_read1"] * 1e12)
     show("sigma_offset_mv", offset_sigma * 1e3)
     show("offset_mean_mv", float(np.mean(offsets)))
     show("sigma_noise_mv", max(corner[(kept, read)]["noise"] for read in (0, 1)) * 1e3)
@@ -242,7 +254,7 @@ def run():
             "cbl_f": parameters.bitline,
             "cblb_f": parameters.complement,
             "crbl_f": {str(code): value for code, value in parameters.replica.items()},
-            "t_skew_s": {str(code): value for code, value in parameters.skew.items()},
+            "t_fixed_s": {f"code{code} read{read}": value for (code, read), value in parameters.fixed.items()},
             "timing_terms_s": {str(code): value for code, value in terms.items()},
             "noise": noise,
             "model": {f"code{code} read{read}": values for (code, read), values in tables[condition.name].items()},

@@ -30,6 +30,9 @@ TIMING_CODES = (0, 4, 7)
 TIMING_PERIOD = 12e-9
 TIMING_HIGH = 6e-9
 TIMING_STEP = 200e-12
+COLUMNS = ("column0", "column1")
+TIMING_VECTORS = ["v(clk)", "v(rwl)", "v(wl15)", "v(rbl)", "v(rbla)", "v(sae)", "v(bl0)", "v(blb0)", "v(bl1)",
+                  "v(blb1)", *(f"v(trim{bit})" for bit in range(3))]
 
 OFFSET_SAMPLES = 50
 OFFSET_STEPS = 6
@@ -93,7 +96,7 @@ def column_cells(column):
 
 
 def blocks_deck(header, netlist, condition, column_level):
-    """Quiet column under bitline steps, replica column at every code under a ramp, trip gate and cell sweeps."""
+    """Quiet columns under a step of BL and of BLB, and the replica column at every code under a ramp."""
     vdd = condition.vdd
     lines = head(f"wisrep model fits at {vdd:g} V and {condition.temp:g} C", header, netlist, condition,
                  [column_level])
@@ -128,16 +131,13 @@ def blocks_deck(header, netlist, condition, column_level):
 
 
 def cells_deck(header, netlist, condition):
-    """Trip gate of one replica column, and array cells holding 0 on BL with the bitline or the wordline swept."""
+    """Trip gate of one replica column, and an array cell holding 0 with its bitline swept."""
     vdd = condition.vdd
     lines = head(f"wisrep model cell current at {vdd:g} V and {condition.temp:g} C", header, netlist, condition)
     lines += [
         "vblcell blcell 0 {vdd}",
         "xcellbl blcell vdd vdd vdd 0 bitcell",
-        "vwlcell wlcell 0 {vdd}",
-        "vblgate blgate 0 {vdd}",
-        "xcellwl blgate vdd wlcell vdd 0 bitcell",
-        ".nodeset v(xcellbl.q)=0 v(xcellbl.qb)={vdd} v(xcellwl.q)=0 v(xcellwl.qb)={vdd}",
+        ".nodeset v(xcellbl.q)=0 v(xcellbl.qb)={vdd}",
         "vrbl rbl 0 {vdd}",
         "xrep rbl 0 0 0 0 0 vdd trip vdd 0 replica_column",
         "",
@@ -147,8 +147,6 @@ def cells_deck(header, netlist, condition):
         "wrdata trip.dat v(trip)",
         f"dc vblcell 0 {vdd:g} 0.02",
         "wrdata cell_bitline.dat i(vblcell)",
-        f"dc vwlcell 0 {vdd:g} 0.02",
-        "wrdata cell_gate.dat i(vblgate)",
         "rusage all",
         ".endc",
         ".end",
@@ -156,11 +154,11 @@ def cells_deck(header, netlist, condition):
     return "\n".join(lines) + "\n"
 
 
-def timing_deck(header, netlist, condition, decoder_level, codes=TIMING_CODES):
-    """Control and decoder with their loads, and the replica column discharging RBL, one read at each code."""
+def timing_deck(header, netlist, condition, levels, codes=TIMING_CODES):
+    """Control, decoder and replica column through one read at each code, with two columns on word 15 and a
+    replica load discharged by array cells."""
     vdd = condition.vdd
-    lines = head(f"wisrep model timing at {vdd:g} V and {condition.temp:g} C", header, netlist, condition,
-                 [decoder_level])
+    lines = head(f"wisrep model timing at {vdd:g} V and {condition.temp:g} C", header, netlist, condition, levels)
     clock = ["0 0"]
     trims = {bit: ["0", f"{vdd * (codes[0] >> bit & 1):g}"] for bit in range(3)}
     for index, code in enumerate(codes):
@@ -173,6 +171,7 @@ def timing_deck(header, netlist, condition, decoder_level, codes=TIMING_CODES):
             for bit in range(3):
                 trims[bit] += [seconds(change), trims[bit][-1], seconds(change + 100e-12),
                                f"{vdd * (code >> bit & 1):g}"]
+    loads = range(len(COLUMNS), 16)
     lines += [
         "vio vio 0 {vdd}",
         "",
@@ -186,7 +185,6 @@ def timing_deck(header, netlist, condition, decoder_level, codes=TIMING_CODES):
     lines += [
         "",
         "* The enables are held through kit buffers and CKB carries the register clock inputs as its wire load.",
-        "* Both RWL and WL follow CKD, so the CKB edge does not enter t_skew.",
         "ven en_source 0 {vdd}",
         f"xdrive_en en_source 0 0 vio vio en {DRIVER}",
         "vwr wr_source 0 0",
@@ -198,23 +196,35 @@ def timing_deck(header, netlist, condition, decoder_level, codes=TIMING_CODES):
         "xdec vdd 0 vdd 0 vdd 0 vdd 0 wlen rwlen " + " ".join(f"wl{row}" for row in range(16)) + " rwl vdd 0 row_decoder",
         "xrep rbl rwl trim0 trim1 trim2 wr rblpreb trip vdd 0 replica_column",
         "",
-        "* loads of the 16 columns on wordline 15 and SAE, and the wires of STROBE, PREB and WEN",
-        *(f"xwlload{k} vdd vdd wl15 vdd 0 bitcell" for k in range(16)),
-        *(f"xsaload{k} vdd vdd sae strobe sal{k} salb{k} vdd 0 sense_amp" for k in range(16)),
+        "* two columns whose word 15 holds 0 and 1, and the loads of the other 14 columns on wordline 15 and SAE",
+    ]
+    for data, column in enumerate(COLUMNS):
+        lines.append(f"x{column} bl{data} blb{data} " + "0 " * 15 + f"wl15 preb wen 0 sae strobe dout{data} vdd 0 column")
+        lines += [stored(f"x{column}.xcell{row}", str(data if row == WORD else row % 2)) for row in range(16)]
+    lines += [
+        *(f"xwlload{k} vdd vdd wl15 vdd 0 bitcell" for k in loads),
+        *(f"xsaload{k} vdd vdd sae strobe sal{k} salb{k} vdd 0 sense_amp" for k in loads),
         "xpreload vdd vdd preb vdd precharge",
         "xwriteload vdd vdd 0 wen vdd 0 write_driver",
         "csae sae 0 12f",
         "cstrobe strobe 0 12f",
         "cpreb preb 0 60f",
         "cwen wen 0 60f",
-        *(stored(f"xwlload{k}", str(k % 2)) for k in range(16)),
+        *(stored(f"xwlload{k}", str(k % 2)) for k in loads),
+        "",
+        "* The model's replica: 16 array cells holding 0 discharge a second replica column, whose own cells",
+        "* stay off, on a copy of RWL that does not load it.",
+        "erwl rwlcopy 0 rwl 0 1",
+        "xarray rbla 0 trim0 trim1 trim2 wr rblpreb tripa vdd 0 replica_column",
+        *(f"xarraycell{k} rbla vdd rwlcopy vdd 0 bitcell" for k in range(REPLICA_CELLS)),
+        *(stored(f"xarraycell{k}") for k in range(REPLICA_CELLS)),
         "",
         "* step control of the replica testbench",
         ".options klu trtol=0.4 bypass=1",
         ".control",
         *SETTINGS,
         f"tran 20p {seconds(CLOCK_RISE + (len(codes) - 1) * TIMING_PERIOD + TIMING_HIGH)} 0 {seconds(TIMING_STEP)}",
-        wrapped("wrdata timing.dat", ["v(clk)", "v(rwl)", "v(wl15)", "v(rbl)", "v(sae)", *(f"v(trim{bit})" for bit in range(3))], 8),
+        wrapped("wrdata timing.dat", TIMING_VECTORS, 8),
         "rusage all",
         ".endc",
         ".end",

@@ -21,7 +21,7 @@ class Parameters:
     bitline: float
     complement: float
     replica: dict
-    skew: dict
+    fixed: dict
     cells: int = 16
 
     def load(self, read):
@@ -33,24 +33,26 @@ def q_function(x):
 
 
 def replica_time(parameters, code):
+    """Time in which k array cells discharge C_RBL(code) from the supply to V_M."""
     return parameters.replica[code] * (parameters.vdd - parameters.trip) / (parameters.cells * parameters.replica_current)
 
 
 def replica_term(parameters, code, read=0):
-    """(VDD - V_M) C_RBL / (k C_BL), scaled by the array cell's current over the replica cell's."""
+    """(VDD - V_M) C_RBL / (k C_BL), scaled by the array cell's current over its current on the replica swing."""
     return parameters.cell_current * replica_time(parameters, code) / parameters.load(read)
 
 
-def skew_term(parameters, code, read=0):
-    return parameters.cell_current * parameters.skew[code] / parameters.load(read)
+def fixed_term(parameters, code, read=0):
+    """The fixed part of the window, t_fixed, times the bitline slew I_cell / C_BL."""
+    return parameters.cell_current * parameters.fixed[(code, read)] / parameters.load(read)
 
 
 def differential(parameters, code, read=0):
-    return replica_term(parameters, code, read) + skew_term(parameters, code, read)
+    return replica_term(parameters, code, read) + fixed_term(parameters, code, read)
 
 
-def window(parameters, code):
-    return replica_time(parameters, code) + parameters.skew[code]
+def window(parameters, code, read=0):
+    return replica_time(parameters, code) + parameters.fixed[(code, read)]
 
 
 def sigma(offset, noise):
@@ -77,14 +79,15 @@ def kept_code(failures_by_code):
     return None
 
 
-def interpolated_skew(skew, replica):
-    """t_skew at every code, linear in C_RBL between the codes where it was fitted."""
-    fitted = sorted(skew, key=lambda code: replica[code])
-    if len(fitted) < 2:
-        raise ValueError("t_skew needs at least two fitted codes")
-    loads = [replica[code] for code in fitted]
-    values = [skew[code] for code in fitted]
-    return {code: float(np.interp(replica[code], loads, values)) for code in replica}
+def interpolated(fitted, codes):
+    """A value at every code, linear in the code between the codes where it was fitted."""
+    known = sorted(fitted)
+    if len(known) < 2:
+        raise ValueError("a fitted value needs at least two codes")
+    outside = [code for code in codes if not known[0] <= code <= known[-1]]
+    if outside:
+        raise ValueError(f"codes {outside} lie outside the fitted codes {known}")
+    return {code: float(np.interp(code, known, [fitted[point] for point in known])) for code in codes}
 
 
 def largest_error(model, measured):

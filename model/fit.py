@@ -75,26 +75,6 @@ def replica_current(sweep, column, trip, vdd):
     return (vdd - trip) / integral(level[inside], 1 / current[inside])
 
 
-def gate_weight(sweep, column):
-    """Cell current against its wordline level, as a share of the current at the highest level."""
-    order = np.argsort(sweep.time)
-    level, current = sweep.time[order], np.abs(sweep[column][order])
-    if current[-1] <= 0:
-        raise BenchError(f"{sweep.path}: no cell current with the wordline high")
-    return level, current / current[-1]
-
-
-def conducting_time(time, wordline, weight, until):
-    """Time in which a cell driven by this wordline moves the charge it moves fully on in one unit of time."""
-    level, share = weight
-    inside = time <= until
-    if time[0] > until or np.count_nonzero(inside) < 2:
-        raise BenchError("the wordline record ends before the time asked for")
-    span = np.append(time[inside], until)
-    shares = np.interp(np.append(wordline[inside], np.interp(until, time, wordline)), level, share)
-    return integral(span, shares)
-
-
 def first_crossing(waves, name, level, rising, after=0.0):
     found = waves.crossings(name, level, rising)
     found = found[found > after]
@@ -104,36 +84,24 @@ def first_crossing(waves, name, level, rising, after=0.0):
     return float(found[0])
 
 
-def fixed_time(waves, trip, vdd, weight, start=0.0):
-    """t_skew: the conducting time of the far WL up to SAE less that of RWL up to the RBL trip."""
+def read_window(waves, trip, vdd, start=0.0, columns=len(decks.COLUMNS)):
+    """Times from RWL at half the supply to the trips of the replica and of the array cells' copy, and the
+    differential of each column at SAE, as the bitline that its cell pulls down sees it."""
     rwl_half = first_crossing(waves, "v(rwl)", vdd / 2, True, start)
-    tripped = first_crossing(waves, "v(rbl)", trip, False, rwl_half)
-    sense = first_crossing(waves, "v(sae)", vdd / 2, True, rwl_half)
-    cycle = waves.time >= start
-    window = conducting_time(waves.time[cycle], waves["v(wl15)"][cycle], weight, sense)
-    replica = conducting_time(waves.time[cycle], waves["v(rwl)"][cycle], weight, tripped)
-    return {
-        "t_skew": window - replica,
-        "window": window,
-        "replica": replica,
+    # a replica faster than the array cell may trip before RWL reaches half the supply
+    tripped = first_crossing(waves, "v(rbl)", trip, False, start)
+    copied = first_crossing(waves, "v(rbla)", trip, False, start)
+    sense = first_crossing(waves, "v(sae)", vdd / 2, True, tripped)
+    found = {
+        "replica": tripped - rwl_half,
+        "array_replica": copied - rwl_half,
         "rwl_to_wl": first_crossing(waves, "v(wl15)", vdd / 2, True, start) - rwl_half,
         "trip_to_sae": sense - tripped,
     }
-
-
-def ramp_points(capacitance, trip, vdd, bitline_sweep, cells=decks.REPLICA_CELLS, low=decks.RAMP_LOW, count=12):
-    """RBL against time after RWL, as k array cells would discharge the capacitance."""
-    order = np.argsort(bitline_sweep.time)
-    level, current = bitline_sweep.time[order], np.abs(bitline_sweep["i(vblcell)"][order])
-    levels = np.linspace(vdd, low, count)
-    times = []
-    for target in levels:
-        inside = (level >= target) & (level <= vdd + 1e-9)
-        if np.count_nonzero(inside) < 2:
-            times.append(0.0)
-            continue
-        times.append(capacitance / cells * integral(level[inside], 1 / current[inside]))
-    return [(float(when), float(value)) for when, value in zip(times, levels)]
+    for data in range(columns):
+        split = float(waves.at(f"v(blb{data})", sense) - waves.at(f"v(bl{data})", sense))
+        found[f"dv_read{data}"] = split if data == 0 else -split
+    return found
 
 
 def latch_noise(path):

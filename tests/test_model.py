@@ -12,7 +12,7 @@ CASES = Path(__file__).parent / "cases"
 
 def parameters(bitline=40e-15):
     return equations.Parameters(vdd=1.8, trip=0.9, cell_current=40e-6, replica_current=40e-6, bitline=bitline,
-                                complement=bitline, replica={4: 100e-15}, skew={4: 10e-12})
+                                complement=bitline, replica={4: 100e-15}, fixed={(4, 0): 10e-12, (4, 1): -5e-12})
 
 
 def test_q_at_four_and_three_quarter_sigma():
@@ -28,6 +28,68 @@ def test_replica_term_known_answer():
 def test_bitline_capacitance_doubled_halves_the_replica_term():
     ratio = equations.replica_term(parameters(), 4) / equations.replica_term(parameters(80e-15), 4)
     assert ratio == pytest.approx(2.0)
+
+
+def test_fixed_term_known_answer_and_sign():
+    # I_cell t_fixed / C_BL = 40 uA * 10 ps / 40 fF, and a negative t_fixed takes from the differential
+    assert equations.fixed_term(parameters(), 4, 0) == pytest.approx(10e-3)
+    assert equations.fixed_term(parameters(), 4, 1) == pytest.approx(-5e-3)
+    assert equations.differential(parameters(80e-15), 4, 0) == pytest.approx(equations.differential(parameters(), 4, 0) / 2)
+
+
+def test_interpolated_is_linear_in_the_code_and_stays_inside():
+    assert equations.interpolated({0: 1.0, 4: 3.0, 7: 6.0}, range(8)) == pytest.approx(
+        {0: 1.0, 1: 1.5, 2: 2.0, 3: 2.5, 4: 3.0, 5: 4.0, 6: 5.0, 7: 6.0})
+    with pytest.raises(ValueError):
+        equations.interpolated({0: 1.0, 4: 3.0}, range(8))
+    with pytest.raises(ValueError):
+        equations.interpolated({4: 3.0}, [4])
+
+
+def timing_waves(data_edge=True):
+    """RWL at half supply at 1 ns, RBL trips at 1.3 ns, its array copy at 1.32 ns, SAE at 1.9 ns, WL15 at 1.6 ns;
+    at SAE column 0 has BL 100 mV below BLB and column 1 has BLB 80 mV below BL."""
+    time = np.linspace(0, 3e-9, 3001)
+
+    def edge(at, rising=True):
+        level = np.clip((time - at) / 100e-12 + 0.5, 0, 1) * 1.8
+        return level if rising else 1.8 - level
+
+    def fall(at, by):
+        return 1.8 - by * np.clip((time - (at - 500e-12)) / 500e-12, 0, 2)
+
+    columns = {"v(rwl)": edge(1e-9), "v(rbl)": edge(1.3e-9, False), "v(rbla)": edge(1.32e-9, False),
+               "v(sae)": edge(1.9e-9), "v(wl15)": edge(1.6e-9), "v(bl0)": fall(1.9e-9, 0.1),
+               "v(blb0)": fall(1.9e-9, 0.0), "v(bl1)": fall(1.9e-9, 0.0), "v(blb1)": fall(1.9e-9, 0.08)}
+    if not data_edge:
+        columns["v(bl1)"], columns["v(blb1)"] = columns["v(blb1)"], columns["v(bl1)"]
+    return Waves(Path("synthetic"), time, columns)
+
+
+def test_read_window_known_times_and_signed_differentials():
+    found = fit.read_window(timing_waves(), 0.9, 1.8)
+    assert found["replica"] == pytest.approx(300e-12, abs=2e-12)
+    assert found["array_replica"] == pytest.approx(320e-12, abs=2e-12)
+    assert found["trip_to_sae"] == pytest.approx(600e-12, abs=2e-12)
+    assert found["rwl_to_wl"] == pytest.approx(600e-12, abs=2e-12)
+    assert found["dv_read0"] == pytest.approx(0.1, abs=1e-3)
+    assert found["dv_read1"] == pytest.approx(0.08, abs=1e-3)
+    # a column whose stored data is the other way round reads a negative differential
+    assert fit.read_window(timing_waves(False), 0.9, 1.8)["dv_read1"] == pytest.approx(-0.08, abs=1e-3)
+
+
+def test_read_window_takes_a_trip_before_the_rwl_edge():
+    waves = timing_waves()
+    # RBL trips 450 ps earlier, 150 ps before RWL is at half the supply
+    waves.columns["v(rbl)"] = np.interp(waves.time + 0.45e-9, waves.time, waves.columns["v(rbl)"])
+    assert fit.read_window(waves, 0.9, 1.8)["replica"] == pytest.approx(-150e-12, abs=2e-12)
+
+
+def test_read_window_without_a_trip_fails():
+    waves = timing_waves()
+    waves.columns["v(rbla)"] = np.full_like(waves.time, 1.8)
+    with pytest.raises(BenchError):
+        fit.read_window(waves, 0.9, 1.8)
 
 
 def test_largest_error_in_both_orders():
