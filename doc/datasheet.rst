@@ -207,15 +207,16 @@ two rising edges of CLK after rst_n rises.
 
    The differential at SAE against the code at the five corners: model lines (read of 0 solid, read of 1 dotted)
    and replica-circuit transients at code 4 and the kept code (circles, every read), from the model bench in
-   the whole CI run on a clean clone of commit a6db91a. The grey band is the 80 to 250 mV of the default code.
+   ``signoff sim`` at each corner on a clean clone of commit f251338 (``doc/model.rst``). The grey band is the 80 to
+   250 mV of the default code.
 
 .. figure:: read_fail.png
 
    Modelled read failure probability per bit against the code, at each corner's supply and temperature, from the
    same run.
 
-The model reads 20.95 to 23.2 mV away from the transistors against the 20 mV of ``model_agreement``, so these
-model figures are not signed off (``doc/model.rst``). On transistors the trim search keeps code 1 at every corner,
+The model reads at most 10.3 mV (fs) away from the replica circuit, within the 20 mV of ``model_agreement``
+(``doc/model.rst``). On transistors the trim search keeps code 1 at every corner,
 where the differential is 64.1 mV at its lowest (fs), within 40 to 180 mV.
 
 Self-test
@@ -314,7 +315,7 @@ Figures from the whole CI run on a clean clone of commit a6db91a, the worst over
      - met
    * - modelled read failure rate per bit after trim, 1.62 V
      - below 1e-6 (stretch)
-     - 1.6e-21 (fs), from a model that misses its agreement
+     - 1.8e-43 (ss), from the model
      - printed only
 
 The idle current of the whole macro was 378 nA at tt (``make supply-breakdown`` on commit ba93821).

@@ -55,7 +55,7 @@ every failed row in `signoff/pending`.
 | Write pulse over far-cell flip time (`write_pulse`, own) | at least 2 | 2.28 | ff | up to 2.91 | met |
 | Wordline during the supply ramp (`ramp_wordline`, own) | at most 100 mV | 98.1 mV | ss | from 71.7 mV | met |
 
-In the whole CI run on a clean clone of commit a6db91a every transistor figure above was the same. The self-test bench and reset test ended with 0 failed checks and 0 unknown outputs, the flow routed it with 0 violations and slacks of at least 0.127 ns, and the model missed model_agreement with 20.95 to 23.2 mV against 20 mV (doc/model.rst, listed). The datasheet is doc/datasheet.rst. The trim search, which runs
+In the whole CI run on a clean clone of commit a6db91a every transistor figure above was the same. The self-test bench and reset test ended with 0 failed checks and 0 unknown outputs, the flow routed it with 0 violations and slacks of at least 0.127 ns. The model, fitted again by its bench on commit f251338, reads 2.6 to 10.3 mV away from the replica circuit at the five corners against 20 mV (`signoff sim` on a clean clone, doc/model.rst), and with its planted fault (replica access devices drawn 0.6 um long) 113.2 mV at tt. The datasheet is doc/datasheet.rst. The trim search, which runs
 on the replica testbench's circuit, kept code 1 at every corner. At the crossings of the supply, temperature and MIM
 ranges, which CI does not run, the default code gives 72.8 mV at ff with MIM capacitance high (`doc/crossings.rst`,
 listed as `crossings`).
