@@ -57,12 +57,14 @@ finding whose part is not built yet is listed in ``signoff/pending`` and says so
      - The replica equation used the wrong swing, and the skewed corners were misread.
      - Moderate
      - The model uses VDD - V_M(corner). The corners are sf (fast nfet, slow pfet) hot and fs cold.
-     - Row ``model_agreement`` at sf and fs. The model is not built yet.
+     - Row ``model_agreement`` at every corner, with V_M from a DC sweep of the trip gate in the model bench: 2.57 mV
+       at sf and 10.28 mV at fs against 20 mV (``signoff sim`` on commit f251338, ``doc/model.rst``).
    * - R8
      - Clearing the self-test's fail also reset the trim code.
      - Moderate
      - start clears done and fail; rst_n is the power-up reset only.
-     - Row ``bist_bench``. The self-test is not built yet.
+     - Row ``bist_bench``, whose bench checks in every run that start clears done and fail and that TRIM holds the
+       loaded code, with the tester's codes stepped without a reset (``doc/self_test.rst``).
    * - R9
      - A first pass at code 7 was kept with no guard step, and the reject branches were never run.
      - Moderate
@@ -74,7 +76,9 @@ finding whose part is not built yet is listed in ``signoff/pending`` and says so
      - The CI time budget left out faults, builds and layout.
      - Moderate
      - Faults aim at short benches. The timed CI run is in the README.
-     - A whole CI run on a clean clone.
+     - A whole CI run on a clean clone. Not met: the model's planted fault reruns the whole model bench, about
+       540 s of CPU a corner, at the five corners, and the whole CI run is above its budget (``ci_budget`` in
+       ``signoff/pending``).
    * - R11
      - The energy table was converted to current wrongly.
      - Minor
