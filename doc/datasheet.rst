@@ -159,7 +159,7 @@ A data pin that changes at least 0 ns before the rising edge of CLK and at least
 correctly at every corner, which is the budget that the self-test's flow uses (``doc/flow.rst``).
 
 Read access (CLK to DOUT at half supply, DOUT loaded by a kit inverter and 10 fF) comes from the pattern testbench
-in the whole CI run on a clean clone of commit a6db91a: 4.57 ns at ss, the worst corner, and 2.42 to 3.85 ns at the other corners, against at most 5.0 ns.
+in the whole CI runs on clean clones of commits a6db91a and 324b983: 4.57 ns at ss, the worst corner, and 2.42 to 3.85 ns at the other corners, against at most 5.0 ns.
 
 The macro was run only at the 20 ns cycle of the pattern, so no shorter cycle is specified. In that cycle the
 precharge is back and SAE has fallen well before the next rising edge (`Read and write cycles`_).
@@ -265,14 +265,14 @@ read. Outside test mode the functional inputs pass straight through.
 
 A run takes 160 operations, one a cycle, and done rises at the 161st rising edge after the one that took start.
 
-In the whole CI run on a clean clone of commit a6db91a the testbench ended with no failed check and no unknown output after reset, both planted logic faults
+In the whole CI runs on clean clones of commits a6db91a and 324b983 the testbench ended with no failed check and no unknown output after reset, both planted logic faults
 were caught, and the flow routed the self-test with no violation. Its worst slacks with a 5% derate were 2.696 ns
 (setup) and 0.222 ns (hold) at the slow corner and 11.178 ns and 0.127 ns at the fast corner.
 
 Electrical characteristics
 --------------------------
 
-Figures from the whole CI run on a clean clone of commit a6db91a, the worst over the corners where a row holds several.
+Figures from the whole CI runs on clean clones of commits a6db91a and 324b983, which gave the same figures but for the modelled failure rate (from the run on 324b983), the worst over the corners where a row holds several.
 
 .. list-table::
    :header-rows: 1
@@ -315,7 +315,7 @@ Figures from the whole CI run on a clean clone of commit a6db91a, the worst over
      - met
    * - modelled read failure rate per bit after trim, 1.62 V
      - below 1e-6 (stretch)
-     - 1.8e-43 (ss), from the model
+     - 1.4e-35 (fs), from the model
      - printed only
 
 The idle current of the whole macro was 378 nA at tt (``make supply-breakdown`` on commit ba93821).

@@ -203,7 +203,11 @@ schematic; all in mV. The model's kept code is 1 at every corner.
 
 At tt V_M is 0.936 V, I_cell and I_rep 42.2 and 41.2 uA, C_BL and C_BLB 38.8 and 39.7 fF, and C_RBL 65.6 to
 124.5 fF from code 0 to 7. The offset sigma is 5.56 to 6.07 mV over the corners and the noise estimate about
-0.6 mV, and fail_per_bit at the kept code is at most 1.8e-43 (ss), far below the stretch row's 1e-6: the differential
-is about 14 sigma at its smallest. The run used 503 to 553 s of CPU a corner with the five corners sharing 8 cores. At tt the
+0.6 mV, and fail_per_bit at the kept code is at most 1.4e-35 (fs), far below the stretch row's 1e-6: the differential
+is about 12 sigma at its smallest. In the whole CI run on commit 324b983 the bench printed the same five values;
+signoff's table names 1.79e-43 at ss as the worst of "3 values from 1.0034e-57 to 1.4156e-35", so it counts three
+of the five and does not take the largest as the worst. The row is a stretch row and all five values meet it. The run used 503 to 553 s of CPU a corner with the five corners sharing 8 cores. At tt the
 sessions took, by ngspice's own elapsed time: the replica circuit's transient 215 s, the timing decks 96 and 80 s
-(corner and tester's condition), the offset 122 s, and the block decks 41 and 46 s. The planted fault runs the same bench at every corner.
+(corner and tester's condition), the offset 122 s, and the block decks 41 and 46 s. The planted fault runs the same bench at every corner. In the whole CI run on a clean clone of commit 324b983
+the model agreed within 2.57 to 10.28 mV, the same figures, and the planted fault read 88.3 to 123.2 mV, caught at
+every corner.
