@@ -83,11 +83,10 @@ def fit_condition(folder, condition, timing_codes=decks.TIMING_CODES):
     for index, code in enumerate(timing_codes):
         start = decks.CLOCK_RISE + index * decks.TIMING_PERIOD - decks.TIMING_PERIOD / 4
         found = fit.read_window(timing, trip, vdd, start)
-        # t_edge: what the slow RWL edge and the charge coupled into RBL add to the array cells' discharge;
-        # t_after: the bitline's conducting time, in full cell current, less the replica column's own trip
-        found["t_edge"] = found["array_replica"] - equations.replica_time(parameters, code)
+        found["t_edge"] = equations.edge_time(parameters, code, found["array_replica"])
         for read in (0, 1):
-            found[f"t_after_read{read}"] = found[f"dv_read{read}"] * loads[read] / cell_current - found["replica"]
+            found[f"t_after_read{read}"] = equations.after_time(parameters, read, found[f"dv_read{read}"],
+                                                                found["replica"])
             fitted[read][code] = found["t_edge"] + found[f"t_after_read{read}"]
         terms[code] = found
     for read in (0, 1):
@@ -255,7 +254,8 @@ def run():
             "cblb_f": parameters.complement,
             "crbl_f": {str(code): value for code, value in parameters.replica.items()},
             "t_fixed_s": {f"code{code} read{read}": value for (code, read), value in parameters.fixed.items()},
-            "timing_terms_s": {str(code): value for code, value in terms.items()},
+            # times in seconds, differentials (dv_read0, dv_read1) in volts
+            "timing_terms": {str(code): value for code, value in terms.items()},
             "noise": noise,
             "model": {f"code{code} read{read}": values for (code, read), values in tables[condition.name].items()},
         }

@@ -51,6 +51,18 @@ def differential(parameters, code, read=0):
     return replica_term(parameters, code, read) + fixed_term(parameters, code, read)
 
 
+def edge_time(parameters, code, array_replica):
+    """t_edge = t_array - (VDD - V_M) C_RBL / (k I_rep): what the slow RWL edge and the charge coupled into RBL add
+    to the discharge of RBL by k array cells."""
+    return array_replica - replica_time(parameters, code)
+
+
+def after_time(parameters, read, dv_column, replica):
+    """t_after = dv_column C_BL / I_cell - t_replica: the far bitline's conducting time, at full cell current,
+    beyond the replica column's own trip."""
+    return dv_column * parameters.load(read) / parameters.cell_current - replica
+
+
 def window(parameters, code, read=0):
     return replica_time(parameters, code) + parameters.fixed[(code, read)]
 

@@ -37,6 +37,15 @@ def test_fixed_term_known_answer_and_sign():
     assert equations.differential(parameters(80e-15), 4, 0) == pytest.approx(equations.differential(parameters(), 4, 0) / 2)
 
 
+def test_edge_and_after_times_known_answers_and_signs():
+    # replica term at code 4: 100 fF * 0.9 V / (16 * 40 uA) = 140.625 ps
+    assert equations.edge_time(parameters(), 4, 200e-12) == pytest.approx(59.375e-12)
+    assert equations.edge_time(parameters(), 4, 100e-12) == pytest.approx(-40.625e-12)
+    # 100 mV on 40 fF at 40 uA is 100 ps of full current, less a replica trip 300 ps after RWL
+    assert equations.after_time(parameters(), 0, 0.1, 300e-12) == pytest.approx(-200e-12)
+    assert equations.after_time(parameters(80e-15), 1, 0.1, 300e-12) == pytest.approx(-100e-12)
+
+
 def test_interpolated_is_linear_in_the_code_and_stays_inside():
     assert equations.interpolated({0: 1.0, 4: 3.0, 7: 6.0}, range(8)) == pytest.approx(
         {0: 1.0, 1: 1.5, 2: 2.0, 3: 2.5, 4: 3.0, 5: 4.0, 6: 5.0, 7: 6.0})
