@@ -55,7 +55,7 @@ every failed row in `signoff/pending`.
 | Write pulse over far-cell flip time (`write_pulse`, own) | at least 2 | 2.28 | ff | up to 2.91 | met |
 | Wordline during the supply ramp (`ramp_wordline`, own) | at most 100 mV | 98.1 mV | ss | from 71.7 mV | met |
 
-In the whole CI run on a clean clone of commit 324b983 every transistor figure above was the same. The self-test bench and reset test ended with 0 failed checks and 0 unknown outputs, the flow routed it with 0 violations and slacks of at least 0.127 ns, and the model read 2.57 to 10.28 mV away from the replica circuit at the five corners against 20 mV (`model_agreement`, doc/model.rst). The planted model fault (replica access devices drawn 0.6 um long) read 88.3 to 123.2 mV, and so was caught at every corner. The datasheet is doc/datasheet.rst. The trim search, which runs
+In the whole CI runs on clean clones of commits 324b983 and ee19541 every transistor figure above was the same. The self-test bench and reset test ended with 0 failed checks and 0 unknown outputs, the flow routed it with 0 violations and slacks of at least 0.127 ns, and the model read 2.57 to 10.28 mV away from the replica circuit at the five corners against 20 mV (`model_agreement`, doc/model.rst). The planted model fault (replica access devices drawn 0.6 um long) read 88.3 to 123.2 mV, and so was caught at every corner. The datasheet is doc/datasheet.rst. The trim search, which runs
 on the replica testbench's circuit, kept code 1 at every corner. At the crossings of the supply, temperature and MIM
 ranges, which CI does not run, the default code gives 72.8 mV at ff with MIM capacitance high (`doc/crossings.rst`,
 listed as `crossings`).
@@ -115,30 +115,31 @@ PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff r
 
 ## CI time
 
-The last whole `.ci/run`, on a clean clone of commit 324b983 in /tmp/ci with an empty HOME (`env -i PATH=... HOME=
-CI=true /usr/bin/time -v bash .ci/run`), passed: exit status 0, 394 tests, `wisrep` SIGNOFF OPEN with its one failed
+The last whole `.ci/run`, on a clean clone of commit ee19541 in /tmp/clean with an empty HOME (`env -i PATH=... HOME=
+CI=true /usr/bin/time -v bash .ci/run`), passed: exit status 0, 395 tests, `wisrep` SIGNOFF OPEN with its one failed
 row (`supply_current`) in `signoff/pending`, both drawn-core configurations SIGNOFF PASS, and lock not applicable
-there because no shared/ lies beside /tmp/ci. It took 4,710 s on the 8 cores and 24 GB of this machine and used
-21,906 s of CPU time (user and system time of `.ci/run` and everything that it started, from `/usr/bin/time`).
-That is far above the 8,000 s that must not be exceeded and the 30 minutes on 8 cores, so CI does not fit a 2-core
-machine (`ci_budget` in `signoff/pending`). Six signoff jobs ran at once, and the model bench (two ngspice sessions)
-and the flow (two cores) ran beside them. signoff reported 1,405 s for the faults, most of it the planted model
-fault, which reruns the whole model bench at the five corners, two at a time (292 to 581 s each from the first to
-the last file of its run folder, 357 to 399 s of simulation CPU each), and which alone ran in the last 18 minutes. The time of each bench in that run, from the first to
-the last file of each run folder (the pattern's from the elapsed time that `rusage` printed), was:
+there because no shared/ lies beside /tmp/clean. Every figure was the same as in the run on commit 324b983. It took
+4,695 s on the 8 cores and 24 GB of this machine and used 22,054 s of CPU time (user and system time of `.ci/run`
+and everything that it started, from `/usr/bin/time`). That is far above the 8,000 s that must not be exceeded and
+the 30 minutes on 8 cores, so CI does not fit a 2-core machine (`ci_budget` in `signoff/pending`). Six signoff jobs
+ran at once, and the model bench (two ngspice sessions) and the flow (two cores) ran beside them. signoff reported
+1,356 s for the faults, most of it the planted model fault, which reruns the whole model bench at the five corners,
+two at a time (287 to 582 s each from the first to the last file of its run folder, 321 to 400 s of simulation CPU
+each), and which alone ran in about the last 20 minutes. The time of each bench in that run, from the first to the
+last file of each run folder (the pattern's from the elapsed time that `rusage` printed), was:
 
 | bench | tt | ss | ff | sf | fs | sum |
 |---|---|---|---|---|---|---|
-| pattern (66 cycles) | 2493 s | 2769 s | 2433 s | 2510 s | 2649 s | 12,855 s |
-| trim (one session on the replica circuit) | 373 s | 361 s | 394 s | 391 s | 362 s | 1,882 s |
-| model (block fits and the replica circuit transient, two sessions) | 378 s | 380 s | 371 s | 345 s | 375 s | 1,850 s |
-| replica (codes 0 and 4) | 284 s | 278 s | 277 s | 242 s | 263 s | 1,344 s |
-| write_margin | 105 s | 96 s | 88 s | 84 s | 81 s | 454 s |
-| offset, 50 samples at tt | 405 s | | | | | 405 s |
-| flow (no corners, two cores) | 214 s | | | | | 214 s |
-| snm (55 runs), write_trip, bist | 50 s | | | | | 50 s |
-| sum of the benches | | | | | | 19,053 s |
-| planted model fault (model bench, five corners) | 581 s | 292 s | 546 s | 539 s | 560 s | 2,518 s |
+| pattern (66 cycles) | 2600 s | 2803 s | 2494 s | 2532 s | 2694 s | 13,122 s |
+| trim (one session on the replica circuit) | 342 s | 417 s | 400 s | 392 s | 372 s | 1,923 s |
+| model (block fits and the replica circuit transient, two sessions) | 379 s | 366 s | 353 s | 327 s | 354 s | 1,778 s |
+| replica (codes 0 and 4) | 247 s | 276 s | 268 s | 257 s | 267 s | 1,315 s |
+| write_margin | 114 s | 110 s | 88 s | 89 s | 96 s | 499 s |
+| offset, 50 samples at tt | 411 s | | | | | 411 s |
+| flow (no corners, two cores) | 234 s | | | | | 234 s |
+| snm (55 runs), write_trip, bist | 43 s | | | | | 43 s |
+| sum of the benches | | | | | | 19,325 s |
+| planted model fault (model bench, five corners) | 287 s | 582 s | 575 s | 512 s | 487 s | 2,443 s |
 
 Each pattern run simulates 1.38 us of the whole macro at trtol=0.5, a largest step of 1 ns and device bypass, which
 agreed with a 20 ps reference at ss within 2.1 mV and 4.2 ps on commit b106a52 (`doc/step_control.rst`).
