@@ -19,7 +19,8 @@ cell of bit 15 (word 15) is first written and read as 1, so that DOUT starts hig
 through a kit buffer and moves at the falling clock edge before its cycle, as in the pattern. A code passes when
 DOUT ends every read within 10% of the right rail. Codes change by ``alter`` of the trim sources, so the circuit
 is expanded once. The kept code is then run once more at the corner's own supply and temperature, where it must
-read right, and its differentials at SAE are the figure ``dv_trimmed_mv``. The transient uses the settings of the
+read right, and its differentials at SAE are the figure ``dv_trimmed_mv``. Each differential is BL15 less BLB15
+signed by the data read, so a split of the wrong sign gives a negative figure and fails the floor. The transient uses the settings of the
 pattern (KLU, trtol=0.4, a largest step of 1 ns and device bypass).
 
 Agreement with the macro

@@ -4,6 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 HERE = Path(__file__).resolve().parent
@@ -12,7 +13,7 @@ sys.path[:0] = [str(ROOT), str(HERE / "cases")]
 
 import trim_waves  # noqa: E402
 from wisrep_bench import stimulus, trim  # noqa: E402
-from wisrep_bench.waves import BenchError, read_wrdata  # noqa: E402
+from wisrep_bench.waves import BenchError, Waves, read_wrdata, sense_edge  # noqa: E402
 
 CASES = HERE / "cases"
 CHECKED = [k for k, cycle in enumerate(trim.schedule()) if cycle.checked]
@@ -78,9 +79,32 @@ def test_differentials_keep_their_reads(tmp_path):
     assert (result.dv_zero_mv, result.dv_one_mv) == pytest.approx((150.0, 60.0), abs=0.01)
 
 
-def test_swapped_bitlines_give_the_same_magnitude(tmp_path):
+def test_swapped_bitlines_give_a_split_of_the_wrong_sign(tmp_path):
     result = evaluate(tmp_path, dv_zero_mv=100.0, dv_one_mv=140.0, swap_bitlines=True)
-    assert (result.dv_zero_mv, result.dv_one_mv) == pytest.approx((100.0, 140.0), abs=0.01)
+    assert (result.dv_zero_mv, result.dv_one_mv) == pytest.approx((-100.0, -140.0), abs=0.01)
+
+
+# sense edge on a hand-made record: SAE rises through 0.9 V at 1.5 ns, when BL - BLB is +0.12 V
+
+def edge_record(bitline_high):
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    sense = np.array([0.0, 0.0, 1.8, 1.8])
+    bitline = np.array([1.8, 1.8, 1.8, 1.8]) - np.array([0.0, 0.0, 0.24, 0.24]) * (not bitline_high)
+    complement = np.array([1.8, 1.8, 1.8, 1.8]) - np.array([0.0, 0.0, 0.24, 0.24]) * bitline_high
+    return Waves(Path("edge"), time, {"v(sae)": sense, "v(bl)": bitline, "v(blb)": complement})
+
+
+@pytest.mark.parametrize("high, bitline_high, expected", [(1, True, 0.12), (0, False, 0.12),
+                                                          (1, False, -0.12), (0, True, -0.12)])
+def test_sense_edge_is_signed_by_the_data(high, bitline_high, expected):
+    when, differential = sense_edge(edge_record(bitline_high), 0.5e-9, 3e-9, 0.9, high, "v(sae)",
+                                    ("v(bl)", "v(blb)"))
+    assert when == pytest.approx(1.5e-9, abs=1e-15)
+    assert differential == pytest.approx(expected, abs=1e-9)
+
+
+def test_sense_edge_outside_the_window_is_none():
+    assert sense_edge(edge_record(True), 2e-9, 3e-9, 0.9, 1, "v(sae)", ("v(bl)", "v(blb)")) == (None, None)
 
 
 def test_read_as_zero_fails(tmp_path):

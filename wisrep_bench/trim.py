@@ -253,11 +253,11 @@ def evaluate(waves, code, vdd):
 
     differentials, right = [], []
     for k in reads():
-        _, differential = sense_edge(waves, starts[k], ends[k], vdd / 2, SENSE, BITLINES)
+        high = cycles[k].data >> BIT & 1
+        _, differential = sense_edge(waves, starts[k], ends[k], vdd / 2, high, SENSE, BITLINES)
         if differential is None:
             raise BenchError(f"{waves.path}: the read in cycle {k} has no rising SAE edge")
         differentials.append(differential * 1e3)
-        high = cycles[k].data >> BIT & 1
         right.append(output[k] > (1 - SETTLED) * vdd if high else output[k] < SETTLED * vdd)
     primed, zero, repeat, one = right
     _, dv_zero, dv_repeat, dv_one = differentials

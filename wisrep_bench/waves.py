@@ -137,9 +137,11 @@ def bitline_split(waves, when, bitlines=MACRO_BITLINES):
     return float(waves.at(bitline, when) - waves.at(complement, when))
 
 
-def sense_edge(waves, start, end, threshold, sense="v(xdut.sae)", bitlines=MACRO_BITLINES):
-    """The first rising edge of SAE in the window, and the size of the bitline differential there in volts."""
+def sense_edge(waves, start, end, threshold, high, sense="v(xdut.sae)", bitlines=MACRO_BITLINES):
+    """The first rising edge of SAE in the window, and the bitline differential there in volts, positive when it
+    favours the data read (high is the bit that the cell holds)."""
     when = first_between(waves.crossings(sense, threshold), start, end)
     if when is None:
         return None, None
-    return when, abs(bitline_split(waves, when, bitlines))
+    direction = 1 if high else -1
+    return when, direction * bitline_split(waves, when, bitlines)
