@@ -201,5 +201,44 @@ The kept code is measured at the corner's own supply and temperature (ss at 1.62
 85 C), where the far cell read right in both mid cases. At ff the kept code 4 gives 190.2 to 201.0 mV, above the
 180 mV of ``dv_trimmed``, and ``signoff sim`` printed the row as missed for that copy. The script judges only the
 kept code, so the case still ended as planned. On the nominal circuit the replica bench gives about 149 to 168 mV
-at code 4 at ff. What raises the copy's differential there was not traced. The same four cases ran earlier on
-commit 32c0d0e, before the sense amplifier changed, with 0.263 V at ff, and ended as planned there too.
+at code 4 at ff. The same four cases ran earlier on commit 32c0d0e, before the sense amplifier changed, with
+0.263 V at ff, and ended as planned there too.
+
+Trace of the copy's differential at ff
+--------------------------------------
+
+The excess comes from the copy's missing wiring, which leaves bit 15's bitlines lighter. The extracted
+``sense_amp`` carries about 2.0 fF on BL and 2.9 fF on BLB and about 8.4 fF on each latch node, and the latch
+nodes sit on the bitlines through the isolation devices until SAE. The runs below are ``signoff sim
+signoff/wisrep.toml trim --corner ff`` on scratch copies of commit 67fe012, each with the guard step set to 4 so
+that code 4 is measured at 1.98 V and 85 C. The window from WL15 to SAE was 212 to 228 ps in all four, so the
+difference is in the bitline swing and not in the timing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scratch copy
+     - Code 0, 1.62 V, 25 C (mV)
+     - Code 4, 1.98 V, 85 C (mV)
+   * - nominal circuit, every sense amplifier extracted
+     - 116.9, 116.1, 104.4
+     - 168.9, 162.8, 155.1
+   * - patched copy, shift 0
+     - 132.9, 131.8, 132.4
+     - 198.3, 190.3, 197.9
+   * - patched copy, shift 0, with the 11 extracted capacitors on BL and BLB
+     - 126.9, 126.5, 124.7
+     - 190.1, 182.5, 187.3
+   * - patched copy, shift 0, with all 42 extracted capacitors of ``sense_amp``
+     - 118.4, 118.4, 107.2
+     - 172.1, 166.0, 158.2
+
+The shift source itself moves the reads of 0 by less than 0.2 mV (shift 0 against 0.255 V). With every extracted
+capacitor in the copy, the copy lies within 3.2 mV of the nominal circuit, and the rest was not traced. The wiring
+also weakens the shift's hold on the latch. On that wired copy the code 2 threshold at ff lies between 0.2805 and
+0.2848 V and the code 3 threshold between 0.2933 and 0.2976 V (bisected in seven steps), and the ff mid case at
+0.289 V failed codes 0 to 2, kept code 4 and gave 172.1, 165.5 and 160.2 mV there, under the 180 mV of
+``dv_trimmed``. That mend (the copy carrying the extracted wiring, a script check that its capacitors still match
+the extraction, and new shifts) has not been committed, because the thresholds at ss and of code 7 were not found
+again on the wired copy and the ss cases and ff beyond were not rerun with it. One run of ff beyond on it stopped at
+the bench's 20-minute limit on a loaded machine.
