@@ -22,18 +22,6 @@ C {devices/lab_pin.sym} 700 0 0 0 {name=l6 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 740 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {local clock inverter} 780 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 0 0 0 {name=MPC2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 30 0 1 {name=l9 sig_type=std_logic lab=CKP}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l10 sig_type=std_logic lab=CKN}
-C {devices/lab_pin.sym} 1260 -30 0 1 {name=l11 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1260 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {local clock inverter} 1300 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 0 0 0 {name=MNC2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 -30 0 1 {name=l13 sig_type=std_logic lab=CKP}
-C {devices/lab_pin.sym} 1740 0 0 0 {name=l14 sig_type=std_logic lab=CKN}
-C {devices/lab_pin.sym} 1780 30 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1780 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {local clock inverter} 1820 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MNT1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l17 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l18 sig_type=std_logic lab=CKN}
@@ -42,7 +30,7 @@ C {devices/lab_pin.sym} 220 200 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {master input gate, open while CLK is low} 260 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 200 0 0 {name=MPT1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 230 0 1 {name=l21 sig_type=std_logic lab=D}
-C {devices/lab_pin.sym} 700 200 0 0 {name=l22 sig_type=std_logic lab=CKP}
+C {devices/lab_pin.sym} 700 200 0 0 {name=l22 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 740 170 0 1 {name=l23 sig_type=std_logic lab=M1}
 C {devices/lab_pin.sym} 740 200 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {master input gate, open while CLK is low} 780 240 0 0 0.2 0.2 {}
@@ -72,7 +60,7 @@ C {devices/lab_pin.sym} 740 400 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {master keeper, minimum so the input gate overrides it} 780 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 400 0 0 {name=MNT2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 370 0 1 {name=l41 sig_type=std_logic lab=M3}
-C {devices/lab_pin.sym} 1220 400 0 0 {name=l42 sig_type=std_logic lab=CKP}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l42 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 1260 430 0 1 {name=l43 sig_type=std_logic lab=M1}
 C {devices/lab_pin.sym} 1260 400 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {master feedback gate, closed while CLK is low} 1300 440 0 0 0.2 0.2 {}
@@ -84,7 +72,7 @@ C {devices/lab_pin.sym} 1780 400 0 1 {name=l48 sig_type=std_logic lab=VDD}
 T {master feedback gate, closed while CLK is low} 1820 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MNT3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 570 0 1 {name=l49 sig_type=std_logic lab=M2}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l50 sig_type=std_logic lab=CKP}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l50 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 220 630 0 1 {name=l51 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {slave input gate, open while CLK is high} 260 640 0 0 0.2 0.2 {}
@@ -126,7 +114,7 @@ C {devices/lab_pin.sym} 1260 800 0 1 {name=l76 sig_type=std_logic lab=VSS}
 T {slave feedback gate, closed while CLK is high} 1300 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 800 0 0 {name=MPT4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 830 0 1 {name=l77 sig_type=std_logic lab=S3}
-C {devices/lab_pin.sym} 1740 800 0 0 {name=l78 sig_type=std_logic lab=CKP}
+C {devices/lab_pin.sym} 1740 800 0 0 {name=l78 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 1780 770 0 1 {name=l79 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} 1780 800 0 1 {name=l80 sig_type=std_logic lab=VDD}
 T {slave feedback gate, closed while CLK is high} 1820 840 0 0 0.2 0.2 {}
