@@ -92,6 +92,26 @@ configuration that ``make supply-breakdown`` writes), and the pattern is ``signo
      - 15e28d8
      - 239.7
      - 234.8
+   * - registers take their slave phase from CKB and keep one local clock inverter, CKB driver doubled
+     - 9dc1a2c
+     - 239.9
+     - not run
+   * - wordline ended by TB1 in a read, one stage before SAE
+     - work tree on 9dc1a2c
+     - not finished
+     - not run
+   * - copy chain of the RWL advance at half width, its MIM wire capacitor at half area
+     - work tree on 9dc1a2c
+     - 237.9
+     - not run
+   * - WLEN from a nor of WN and SAE, RWLEN from a copy of it, first two delay stages shortened
+     - work tree with the change above
+     - 237.9
+     - not run
+   * - copy chain at half width with its load trimmed to hold the RWL lead
+     - c0dc816
+     - not run
+     - 232.9
 
 The first change was dropped before any supply run, because the latch received only 52 to 91 mV where the bitlines
 held 113 to 179 mV (``doc/failures/isolation_on_sae.rst``). The second took the read charge of the sense amplifiers
@@ -108,6 +128,57 @@ breakdown 1186 s against 219 s, and the pattern is already over its share of the
 (``--corner ss``) also read every bit right, with an access of 4.57 ns, a differential of 96.4 to 114.8 mV and a
 highest wordline of 96.8 mV during the ramp, in 1412 s of CPU time.
 
+The next changes were measured against the breakdown of commit 67fe012, 244.1 uA at tt (4532 fC a write and 5230 fC
+a read), the same figures as the table in ``doc/supply_current.rst``. CLK to WL was checked on each of them in a
+scratch testbench of the control, the 22 registers and the row decoder, which reads word 15 after word 0 with the
+control's lines loaded by their wire estimates alone. There it was 3031 ps at ss, 2045 ps at tt and 1571 ps at ff,
+and RWL led WL by 1169, 774 and 564 ps.
+
+The fourth change removed the second local clock inverter of each register, so the slave gates and the master's
+feedback gates take CKB itself. The registers fell from 689 to 534 fC a write and from 340 to 172 fC a read, but CKB
+now carries the gates that the removed inverters drove, and the control rose from 1048 to 1126 fC a write and from
+1410 to 1489 fC a read, so the macro saved 4.2 uA. The heavier CKB delayed the wordline by 141 ps at ss, so the CKB
+driver was doubled and the first long-channel delay stage shortened from 0.5 to 0.45 um. CLK to WL was then 3029,
+2044 and 1569 ps. The registers' clock to output fell from 660 to 590 ps at ss, so the address still settles more
+than 2 ns before WLEN. The replica testbench at tt gave 68.0 to 80.0 mV at code 0 and a far wordline of 93.1% at SAE,
+and ``write_margin`` a pulse ratio of 2.59 at tt. One clock pair shared by all 22 registers would save about 5 uA
+more, but it gives the register a second clock pin, and the replica circuit and the register timing testbench
+instantiate the register as it is.
+
+The fifth change took the read input of the wordline gate from TB1 instead of H1. The wordline then began to fall
+before SAE. The replica testbench at tt gave 39.2 to 50.7 mV at code 0, 81.4 to 96.6 mV at code 4 and a far wordline
+of 88.8% at SAE, below the 90% of ``replica_far_wordline``. ``write_margin`` gave 2.52 at ff. Its breakdown was
+stopped unfinished.
+
+The sixth change halved the copy chain of the RWL advance. The driver of CKD2 and the copy of the SAE load are half
+as wide, and the MIM capacitor that stands for the SAE wire has half its area, while the MIM capacitor on Y1 stays as
+it is (B1 in the design review). A gate load on A6 keeps the copied sense enable nand at its old load. The control
+fell by 42 fC a write and 41 fC a read, and the macro drew 237.9 uA. The advance was then about 4 ps longer at ss,
+so the copy of the SAE load was trimmed by 0.7 um of gate. After the trim RWL led WL by 1169, 773 and 565 ps, and CLK
+to WL was 3031, 2043 and 1570 ps at ss, tt and ff.
+
+The seventh change closed the wordline two gates after SAE in a read. WLEN came from a nor of WN and SAE, with a
+series pull-up twice the width of the inverter it replaced, and RWLEN from a copy of that nor with its SAE input
+held low. The nor delayed WLEN by about 60 ps at ss, which shorter first and second delay stages (0.35 and 0.45 um)
+made up, and the copy of the SAE load took half the new gate. Without the copy on RWLEN the lead had grown by about
+65 ps at ss, and the replica testbench at tt gave only 49.4 to 60.8 mV at code 0. With it the replica testbench at
+tt gave 71.2 to 83.4 mV at code 0, 115.9 to 133.4 mV at code 4 and a far wordline of 93.4%, and ``write_margin``
+2.34 at ff. The read charge of the precharge fell by only 44 fC, and the wider drivers and the copy of the nor added
+13 fC a write and 22 fC a read to the control, so the macro drew 237.9 uA as before. The change was not kept.
+
+The circuit kept is that of commit c0dc816. Its breakdown gave 4411 fC a write and 5103 fC a read (237.9 uA), with
+the control at 1082 and 1446 fC and the registers at 534 and 176 fC, and every other block within 5 fC of its old
+figure. Its pattern at tt read every bit right and drew 232.9 uA against 239.1 uA, with an access of 3.10 ns (CLK to
+WL 2.123 ns, WL to SAE 0.229 ns, SAE to DOUT 0.747 ns), a differential of 114.8 to 133.0 mV and a highest wordline
+of 84.1 mV during the ramp. It took 31,323 time points and 120,348 iterations, against 31,548 and 121,327 in an
+earlier run of the unchanged circuit, so the registers' fewer nodes did not shorten the run, and its 2490 s of CPU
+time, with other simulations sharing the machine, is no measure of a change. The pattern at ss also read every bit
+right, with an access of 4.57 ns (CLK to WL 3.145 ns, WL to SAE 0.275 ns, SAE to DOUT 1.149 ns), a differential of
+96.2 to 114.0 mV, a highest wordline of 98.1 mV during the ramp and 193.3 uA, in 34,239 time points and 2735 s. The
+trim testbench at fs kept a differential of 65.8 mV. At the five corners ``write_margin`` gave pulse ratios of 2.28
+(ff) to 2.89 (ss), and the replica testbench 55.5 (fs) to 98.1 mV (ff) at code 0 and a far wordline of 91.7% (ss) to
+95.1% (ff), every one of them met.
+
 Candidates not tried
 --------------------
 The figures are estimates from the breakdown and the control split.
@@ -121,12 +192,12 @@ The figures are estimates from the breakdown and the control split.
    * - sense amplifier held isolated during writes, so its latch nodes and the output latches stay still
      - 7
      - the isolation line switches twice per write and read pair, which takes back half of the 15 uA it saves
-   * - copy chain of the RWL advance at half width with half its load
-     - 6
-     - the advance mismatch, the largest term of the differential's spread, grows by 1.4
-   * - wordline closed at SAE in reads
-     - 1.5 to 5
-     - a faster stage on H1 in reads, which also moves the precharge return
+   * - one clock pair shared by the 22 registers
+     - 5
+     - a second clock pin on the register, and the testbenches that instantiate it follow
+   * - WLEN gating the predecoder outputs instead of the 16 row gates, and RWLEN without its 15 dummy gates
+     - 5
+     - two more stages between WLEN and the wordline, which the delay chain must give back
    * - output latch input inverters off during writes
      - 3
      - a footer on SAE, which adds a third to the SAE load and changes the advance
