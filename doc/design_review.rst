@@ -4,7 +4,8 @@ Design review
 Findings R1 to R11 come from a review of the plan made before design from the specification and the plan
 alone. Cases S1 to S5 were later found by reading the same two documents. Findings D1 to D7 come from a review of
 the first transistor-level cut, read as netlists, benches and waveforms. Each finding that held was worked into
-the first transistor-level cut. The last column names the bench or run in this project that covers it. A
+the first transistor-level cut. Findings E1 to E6 come from a review of the landing that closed the five corners and
+drew the core, and B1 to B5 from a review of the supply-charge budget against the measured breakdown. The last column names the bench or run in this project that covers it. A
 finding whose part is not built yet is listed in ``signoff/pending`` and says so here.
 
 .. list-table::
@@ -179,3 +180,77 @@ finding whose part is not built yet is listed in ``signoff/pending`` and says so
        truncation error, at trtol=0.5 in the pattern.
      - The CPU time of one whole CI run, recorded in the README: 10,601 s on commit e11aa1f (9,083 s on 2942604 with fewer jobs at once), above the 8,000 s
        limit, listed as ``ci_budget``.
+   * - E1
+     - The supply current needs every block leaner: 239 uA at tt, spread over nine blocks, and the levers that
+       hold every row reach only about 160 uA.
+     - Serious
+     - A budget line for each block (``doc/supply_current.rst``). The registers take their slave phase from CKB
+       and the copy chain of the RWL advance runs at half width, which cut 6.2 uA. Closing the wordline two gates
+       after SAE held the timing but saved nothing and was not kept (``doc/failures/supply_current.rst``). The
+       other levers are not built.
+     - Row ``supply_current``, unmet and listed: 232.9 uA at tt in the pattern on commit c0dc816. The breakdown
+       against the budget from ``make supply-breakdown`` on the same commit.
+   * - E2
+     - The drawn replica cell is six guard-ringed devices (116 um2), so RWL carries 77 fF and RBL 47 fF of wire
+       where the array's lines are estimated at 8 and 10 fF.
+     - Serious
+     - A compact 6T replica cell of 3.485 by 4.075 um (14.2 um2) under logic rules, a column of it with RWL and RBL
+       in metal 2 (25.5 and 42.4 fF extracted) and the sense amplifier two cell pitches wide were drawn and pass
+       DRC and LVS. With them the window from the far wordline to SAE fell from 222 to 74 ps at tt, so the replica
+       rows failed at every corner, and the design still draws the guard-ringed core.
+     - Listed as ``compact_core`` in ``signoff/pending``, with the window's loss by stage in
+       ``doc/failures/compact_replica_wordline.rst``.
+   * - E3
+     - CLK to WL is two thirds of the read access at ss (3.15 of 4.57 ns).
+     - Moderate
+     - The two supply levers kept CLK to WL as it was: the CKB driver was doubled and the first delay stage
+       shortened. The aim of 4.0 ns at ss is not met.
+     - Row ``read_access``, with CLK to WL beside it: 4.569 ns at ss with CLK to WL 3.145 ns in the pattern on
+       commit c0dc816.
+   * - E4
+     - The trim bench reported an unsigned differential, so a split of the wrong sign passed.
+     - Minor
+     - ``sense_edge()`` signs BL less BLB by the data read.
+     - Trim bench tests of both data and of swapped bitlines, which now give a negative figure.
+   * - E5
+     - The default code misses its floor with MIM capacitance high at ff (72.8 mV).
+     - Moderate
+     - Not mended. Two recorded attempts (gate loads, a replica-cell stage) lost the floor at ff itself, and the
+       advance with the slow input edge of the trip gate copied is not built.
+     - ``make crossings``, and the case listed as ``crossings``.
+   * - E6
+     - The wordline ceiling during the supply ramp is met by 2 mV at ss.
+     - Minor
+     - None in the circuit. The level is set by the wordline driver's PMOS, which conducts before its input has
+       followed the supply (``doc/failures/power_up_wordline.rst``), and is common to every row.
+     - Project row ``ramp_wordline``: 98.1 mV at ss in the pattern on commit c0dc816, as before the leaner control.
+   * - B1
+     - Removing the MIM capacitors from the advance breaks ``dv_default`` at ff.
+     - Serious
+     - The advance keeps them. The half-width copy chain keeps a MIM capacitor of half area for the SAE wire it
+       copies, and the one on Y1 is unchanged.
+     - ``replica`` bench at the five corners on commit c0dc816: 92.5 (fs) to 146.9 mV (ff) at code 4.
+   * - B2
+     - The control's budget was below the lines it must drive.
+     - Serious
+     - Its line is 750 fC a write and 1000 fC a read. It takes 1082 and 1446 fC, and the line-load levers are not
+       built.
+     - Breakdown against the budget in ``doc/supply_current.rst``.
+   * - B3
+     - The row decoder and the output latches were cut with no lever.
+     - Serious
+     - The decoder's line rests on RWL in metal (E2), and the output latches keep 550 fC a read. They take 451 and
+       635 fC a read.
+     - Breakdown against the budget in ``doc/supply_current.rst``.
+   * - B4
+     - The precharge read budget left out the latch-node restore and counted a saving twice.
+     - Serious
+     - The read line carries the restore and is reduced only by a smaller latch with less wire, which is not built.
+       The precharge takes 1067 fC a read against 560 fC.
+     - Breakdown against the budget in ``doc/supply_current.rst``.
+   * - B5
+     - Holding the isolation off through writes adds its own charge and can bring back D1.
+     - Serious
+     - The shared isolation line, with a driver that turns it off before STROBE at ss, is not built. It needs the
+       redrawn sense amplifier.
+     - Row ``supply_current``, listed.

@@ -295,3 +295,65 @@ out the enable lines that the control drives across the columns (about 45 uA), t
 amplifiers (about 20 uA), the output latches with their DOUT loads (about 20 uA), the wordlines (about 17 uA) and the
 registers' data and local clocks (about 14 uA). These, and the 20 uA by which the precharge exceeds its estimate,
 account for the difference.
+
+Against the budget
+------------------
+
+The macro's budget is 2.8 pC a cycle (140 uA) with the core extracted, and the design aims at 2.5 pC (125 uA).
+Each block has its own line, and a block may go over its line only where another comes in under it by as much. The
+measured charge below is from ``make supply-breakdown`` at tt on commit c0dc816 (``signoff sim
+build/supply/supply.toml supply --corner tt``), with the replica column and the sense amplifier extracted from the
+guard-ringed core that the main line still draws and every other block on the schematic. Its sum equals the
+current of ``vddm`` and the busy reads gave no bit error. The pattern testbench on the same commit drew 232.9 uA
+at tt.
+
+.. list-table:: Supply charge against the budget, tt, core extracted, commit c0dc816
+   :header-rows: 1
+
+   * - Block
+     - Budget, write / read (fC)
+     - Measured, write / read (fC)
+     - Over the budget, write / read (fC)
+   * - control
+     - 750 / 1000
+     - 1082 / 1446
+     - 332 / 446
+   * - column precharge
+     - 530 / 560
+     - 1107 / 1067
+     - 577 / 507
+   * - replica column
+     - 200 / 300
+     - 668 / 474
+     - 468 / 174
+   * - input registers
+     - 450 / 300
+     - 534 / 176
+     - 84 / -124
+   * - row decoder
+     - 380 / 350
+     - 481 / 451
+     - 101 / 101
+   * - sense amplifiers
+     - 250 / 450
+     - 71 / 853
+     - -179 / 403
+   * - output latches
+     - 150 / 550
+     - 217 / 635
+     - 67 / 85
+   * - cells and write drivers
+     - 250 / 0
+     - 253 / 0
+     - 3 / 0
+   * - macro
+     - 2960 / 3510
+     - 4411 / 5103
+     - 1451 / 1593
+
+The macro is 1.5 pC a write and 1.6 pC a read over the table's own lines, which sum to 3.2 pC a cycle and so
+reach only about 160 uA. Only the registers in a read and the sense amplifiers in a write are under their lines. The replica column and the row
+decoder wait on the compact core with RWL in metal, the sense amplifiers' read line on a smaller latch and the
+precharge's read line on the latch-node restore that a smaller latch reduces. The isolation held off through
+writes, which moves charge from the output latches and the precharge to a shared isolation line, needs the same
+redrawn sense amplifier. The attempts and their figures are in ``doc/failures/supply_current.rst``.
