@@ -11,8 +11,10 @@ and cap low. The rows repeat the specification's limits and the project's own fl
 Results
 -------
 
-The run below was made on commit 3a2bcdf, with the replica column and the sense amplifier simulated from their
-extracted layout and every other block from its schematic.
+The run below was made with ``make crossings`` on commit f6e9de5, whose circuit is that of commit c0dc816 (registers
+clocked from CKB, a half-width copy chain in the RWL advance), with the replica column and the sense amplifier
+simulated from their extracted layout and every other block from its schematic. The run on commit 3a2bcdf, before
+those changes, gave 24.1 and 72.8 mV at codes 0 and 4 with MIM high at ff.
 
 .. list-table::
    :header-rows: 1
@@ -37,24 +39,24 @@ extracted layout and every other block from its schematic.
      - met
    * - ``replica``, code 0
      - at least 40 mV
-     - 24.1 mV
+     - 23.9 mV
      - MIM high, ff
-     - 24.1 to 180.4 mV
+     - 23.9 to 179.1 mV
      - missed
    * - ``replica``, code 4
      - 80 to 250 mV
-     - 72.8 mV
+     - 73.4 mV
      - MIM high, ff
-     - 72.8 to 220.0 mV
+     - 73.4 to 216.9 mV
      - missed
    * - ``write_margin``, write pulse over flip time
      - at least 2
-     - 2.24
+     - 2.27
      - MIM high, ff
-     - 2.24 to 3.04
+     - 2.27 to 3.10
      - met
 
-.. list-table:: Replica testbench at the crossings, commit 3a2bcdf
+.. list-table:: Replica testbench at the crossings, commit f6e9de5
    :header-rows: 1
 
    * - Corner
@@ -62,20 +64,20 @@ extracted layout and every other block from its schematic.
      - Code 4 (mV)
      - Far wordline at SAE (%)
    * - slow and cold
-     - 54.0 to 67.8
-     - 91.0 to 106.7
-     - 91.2
+     - 57.8 to 70.5
+     - 96.6 to 110.2
+     - 91.7
    * - fast and hot, 1.62 V
-     - 47.9 to 58.6
-     - 87.1 to 103.3
-     - 92.9
+     - 48.7 to 59.3
+     - 89.4 to 103.6
+     - 93.0
    * - MIM high, ff
-     - 24.1 to 34.9
-     - 72.8 to 90.2
-     - 84.0
+     - 23.9 to 34.8
+     - 73.4 to 88.4
+     - 83.8
    * - MIM low, ss
-     - 159.1 to 180.4
-     - 190.5 to 220.0
+     - 162.0 to 179.1
+     - 197.1 to 216.9
      - 98.4
 
 The write pulse, which missed at ff with high MIM capacitance on commit c766424 (1.91), now holds there.
@@ -85,8 +87,8 @@ Differential against MIM capacitance
 
 The differential at a fixed code depends far more on the MIM corner than on the process. Between slow and cold and
 MIM low with ss, which differ only in the MIM corner, the differential at code 0 moves from about 60 to about
-170 mV. The cause is the RWL advance in ``control``. Its long-channel pair drives a 3.4 um MIM capacitor (CY), and
-its copy of the SAE wire is a 2.4 um MIM capacitor (CWIRE). With MIM high the advance grows, the wordline opens
+170 mV. The cause is the RWL advance in ``control``. Its long-channel pair drives a 3.3 um MIM capacitor (CY), and
+its copy of the SAE wire is a 1.7 um MIM capacitor (CWIRE), 2.4 um before the copy chain was halved. With MIM high the advance grows, the wordline opens
 later against SAE, and the sense window shrinks, while the extracted RWL and RBL wiring that CY stands for does not
 change with the MIM corner. At the five sign-off corners the MIM corner moves with the process (cap high at ss, cap
 low at ff), and there CY lengthens the advance at ss as the slower RBL discharge needs. The crossings break that

@@ -121,7 +121,7 @@ and the data pin at half supply. ``make register-timing`` runs the ``register_ti
 and bisects the data edge against the clock edge to 3 ps. Each figure is the bisection's passing end moved 10 ps
 further out. The registers take their clock two inverters after CLK, so setup is negative and hold positive.
 
-.. list-table:: Input register timing, ``make register-timing`` on commit c3cefea (ps)
+.. list-table:: Input register timing, ``make register-timing`` on commit f6e9de5 (ps)
    :header-rows: 1
 
    * - Corner
@@ -130,30 +130,30 @@ further out. The registers take their clock two inverters after CLK, so setup is
      - Hold, data rising
      - Hold, data falling
    * - tt
-     - -225
-     - -202
-     - 264
-     - 225
+     - -131
+     - -201
+     - 165
+     - 223
    * - ss
-     - -347
-     - -306
-     - 387
-     - 330
+     - -143
+     - -301
+     - 187
+     - 323
    * - ff
-     - -174
-     - -160
-     - 209
-     - 183
+     - -119
+     - -157
+     - 153
+     - 180
    * - sf
-     - -249
-     - -228
-     - 290
-     - 251
+     - -144
+     - -218
+     - 196
+     - 240
    * - fs
-     - -288
-     - -261
-     - 337
-     - 284
+     - -151
+     - -265
+     - 189
+     - 286
 
 A data pin that changes at least 0 ns before the rising edge of CLK and at least 0.5 ns after it is therefore taken
 correctly at every corner, which is the budget that the self-test's flow uses (``doc/flow.rst``).
