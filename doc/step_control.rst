@@ -218,8 +218,53 @@ On the drawn core trtol=0.5 agrees, where on the circuit of the first run it mis
 a tenth fewer timepoints than trtol=0.4 (23696 in the third run's reltol trial, whose steps are those of 0.4), and
 the ``pattern`` testbench now runs at trtol=0.5. The ``trim`` and ``supply`` testbenches keep 0.4 from
 ``control()``, because no step check was run on them at 0.5. The check ran before the sense amplifier's tail moved onto
-STROBE (commit ba93821), so ``make step-check`` must be run again on the present circuit. Its trials are now the
-pattern's setting, 0.4 and 0.6.
+STROBE (commit ba93821). Its trials are now the pattern's setting, 0.4 and 0.6.
+
+Fifth run
+---------
+
+``make step-check STEP_CORNER=ss`` ran on commit c0dc816 with a clean work tree, which has the sense amplifier's
+tail on STROBE, the registers clocked from CKB and the half-width copy chain, with the drawn core extracted. The
+four runs went side by side, beside other simulations on the machine. All three trials agree with the reference at
+all 19 reads, so the pattern keeps trtol=0.5.
+
+.. list-table:: Worst errors against the 20 ps reference over the 19 reads, fifth run (commit c0dc816)
+   :header-rows: 1
+
+   * - Trial
+     - Differential (mV)
+     - CLK to DOUT (ps)
+     - Agrees
+     - Analysis time (s)
+     - Timepoints (rejected)
+   * - reference, 20 ps, default trtol, no bypass
+     -
+     -
+     -
+     - 3444
+     - 43541 (0)
+   * - pattern, trtol=0.5
+     - 1.3
+     - 3.7
+     - yes
+     - 1671
+     - 20880 (6325)
+   * - trtol=0.4
+     - 2.4
+     - 1.9
+     - yes
+     - 1753
+     - 22935 (6955)
+   * - trtol=0.6
+     - 2.7
+     - 3.5
+     - yes
+     - 1582
+     - 19283 (5743)
+
+trtol=0.6 agrees on this circuit, where on commit b106a52 it missed by 2.2 mV, and would take about a twelfth
+fewer timepoints than 0.5. It is not taken, because it agreed in one run only, and its 5% less analysis time is
+far from what the CPU budget needs.
 
 An earlier check, on a state of the control and sense amplifier that misread at ss, compared trtol=1 with 1 ns
 steps against the same reference and found DOUT 13 to 20 ps early on reads after reads. That state is gone, and
