@@ -159,7 +159,8 @@ A data pin that changes at least 0 ns before the rising edge of CLK and at least
 correctly at every corner, which is the budget that the self-test's flow uses (``doc/flow.rst``).
 
 Read access (CLK to DOUT at half supply, DOUT loaded by a kit inverter and 10 fF) comes from the pattern testbench
-in the whole CI runs on clean clones of commits a6db91a and 324b983: 4.57 ns at ss, the worst corner, and 2.42 to 3.85 ns at the other corners, against at most 5.0 ns.
+in the whole CI run on a clean clone of commit e476dd1: 4.57 ns at ss, the worst corner, and 2.42 to 3.84 ns at the
+other corners, against at most 5.0 ns.
 
 The macro was run only at the 20 ns cycle of the pattern, so no shorter cycle is specified. In that cycle the
 precharge is back and SAE has fallen well before the next rising edge (`Read and write cycles`_).
@@ -265,14 +266,15 @@ read. Outside test mode the functional inputs pass straight through.
 
 A run takes 160 operations, one a cycle, and done rises at the 161st rising edge after the one that took start.
 
-In the whole CI runs on clean clones of commits a6db91a and 324b983 the testbench ended with no failed check and no unknown output after reset, both planted logic faults
+In the whole CI run on a clean clone of commit e476dd1 the testbench ended with no failed check and no unknown output after reset, both planted logic faults
 were caught, and the flow routed the self-test with no violation. Its worst slacks with a 5% derate were 2.696 ns
 (setup) and 0.222 ns (hold) at the slow corner and 11.178 ns and 0.127 ns at the fast corner.
 
 Electrical characteristics
 --------------------------
 
-Figures from the whole CI runs on clean clones of commits a6db91a and 324b983, which gave the same figures but for the modelled failure rate (from the run on 324b983), the worst over the corners where a row holds several.
+Figures from the whole CI run on a clean clone of commit e476dd1, the worst over the corners where a row holds
+several.
 
 .. list-table::
    :header-rows: 1
@@ -287,15 +289,15 @@ Figures from the whole CI runs on clean clones of commits a6db91a and 324b983, w
      - met
    * - differential at SAE, default code
      - 80 to 250 mV
-     - 93.7 mV (fs)
+     - 93.3 mV (fs)
      - met
    * - differential at SAE after trim
      - 40 to 180 mV
-     - 64.1 mV (fs)
+     - 65.8 mV (fs)
      - met
    * - supply current, 50 MHz, alternating reads and writes, tt
      - at most 150 uA
-     - 239.1 uA
+     - 232.9 uA
      - not met
    * - read static noise margin
      - at least 150 mV
@@ -315,10 +317,12 @@ Figures from the whole CI runs on clean clones of commits a6db91a and 324b983, w
      - met
    * - modelled read failure rate per bit after trim, 1.62 V
      - below 1e-6 (stretch)
-     - 1.4e-35 (fs), from the model
+     - 7.7e-37 (fs), from the model
      - printed only
 
-The idle current of the whole macro was 378 nA at tt (``make supply-breakdown`` on commit ba93821).
+The idle current of the whole macro was 378 nA at tt (``make supply-breakdown`` on commit ba93821) and 108 nA on
+commit c0dc816, where the cells' branch read -88 nA because cells were still settling from the supply ramp, so
+neither figure is a settled leakage.
 
 Area
 ----

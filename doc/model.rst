@@ -211,3 +211,8 @@ sessions took, by ngspice's own elapsed time: the replica circuit's transient 21
 (corner and tester's condition), the offset 122 s, and the block decks 41 and 46 s. The planted fault runs the same bench at every corner. In the whole CI run on a clean clone of commit 324b983
 the model agreed within 2.57 to 10.28 mV, the same figures, and the planted fault read 88.3 to 123.2 mV, caught at
 every corner.
+
+In the whole CI run on a clean clone of commit e476dd1, whose control runs the RWL advance's copy chain at half width
+and clocks the registers from CKB, the model agreed within 7.46 (tt), 17.29 (ss), 5.65 (ff), 5.80 (sf) and 10.77 mV
+(fs), still under 20 mV, and the planted fault read 87.9 to 123.9 mV. The margin at ss fell from 10.8 to 2.7 mV.
+Which term moved at ss was not traced; the tables above remain those of commit f251338.

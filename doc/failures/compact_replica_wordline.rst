@@ -93,9 +93,11 @@ capacitor from RWL to ground:
 
 Fix
 ---
-Not made yet, so the design still draws the guard-ringed core. Putting the lost wire back as capacitance would
-spend the charge that the compact column saves on RWL. The RWL driver was sized for 77 fF and should be sized like
-a wordline driver now that RWL carries a wordline's load, and the advance's copy chain, which copies the trip-to-SAE
-path, must be matched again to the faster path of the redrawn sense amplifier, at all five corners and against the
-250 mV ceiling of ``dv_default``. The compact column and the redrawn sense amplifier are listed as ``compact_core``
+Not in the design yet, so it still draws the guard-ringed core. Putting the lost wire back as capacitance would
+spend the charge that the compact column saves on RWL. The RWL driver is already a wordline driver (4.2/2.1), so
+the excess lies in the advance, whose MIM capacitor CY was sized to lengthen it at ss for the heavy RWL and RBL. In
+trial runs with CY cut from 3.3 to 2.0 um the replica bench gave 96.0 to 131.2 mV at code 0 and a far wordline of
+94.6 to 96.4% at the five corners, the write pulse ratio 2.34 to 3.05, the trim bench 106.3 to 146.3 mV, and the
+model bench 12.7 to 18.4 mV against 20 mV, and CLK to WL fell at every corner (3.14 to 2.87 ns at ss). The pattern
+and the MIM crossings have not been run with it. The compact column and the redrawn sense amplifier are listed as ``compact_core``
 in ``signoff/pending`` until then.

@@ -31,8 +31,9 @@ is simulated on transistors in ngspice 45 with the kit's nfet_01v8 and pfet_01v8
 
 ## Results
 
-Figures from `signoff run signoff/wisrep.toml` in one whole CI run on a clean clone of commit e11aa1f (`env -i
-HOME= bash .ci/run`), the same as in the run on commit 2942604. The replica column and the sense amplifier are simulated from the netlists that `signoff
+Figures from `signoff run signoff/wisrep.toml` in one whole CI run on a clean clone of commit e476dd1 (`env -i
+PATH=... HOME= CI=true bash .ci/run`), whose circuit is that of commit c0dc816, with the input registers clocked from
+CKB and a half-width copy chain in the RWL advance. The replica column and the sense amplifier are simulated from the netlists that `signoff
 extract` writes from the drawn core, and every other block from its schematic with estimated wire loads. signoff
 labels each macro row "on the schematic", because most of the macro is schematic. The run ended SIGNOFF OPEN, with
 every failed row in `signoff/pending`.
@@ -41,29 +42,31 @@ every failed row in `signoff/pending`.
 |---|---|---|---|---|---|
 | Pattern, bits read wrong, typical (`pattern_typical`) | 0 | 0 | tt | | met |
 | Pattern, bits read wrong (`pattern`) | 0 | 0 | all five | | met |
-| Read access, CLK to DOUT (`read_access`) | at most 5 ns | 4.57 ns | ss | 2.42 to 3.85 ns | met |
+| Read access, CLK to DOUT (`read_access`) | at most 5 ns | 4.57 ns | ss | 2.42 to 3.84 ns | met |
 | Read access, stretch (`read_access_stretch`) | at most 3.5 ns | 4.57 ns | ss | | missed, stretch |
-| Differential at SAE, default code (`dv_default`) | 80 to 250 mV | 93.7 mV | fs | 97.5 to 170.9 mV | met |
-| Supply current, 50 MHz (`supply_current`) | at most 150 uA | 239.1 uA | tt | | not met |
+| Differential at SAE, default code (`dv_default`) | 80 to 250 mV | 93.3 mV | fs | 96.2 to 167.6 mV | met |
+| Supply current, 50 MHz (`supply_current`) | at most 150 uA | 232.9 uA | tt | | not met |
 | Read SNM (`read_snm`) | at least 150 mV | 402 mV | sf | up to 505 mV | met |
 | Read SNM, worst of 50 mismatch samples, 1.62 V, 85 C (`read_snm_mismatch`) | at least 90 mV | 396 mV | tt | | met |
 | Write trip (`write_trip`) | at least 0.35 V | 0.562 V | fs | up to 0.708 V | met |
 | Sense amplifier offset sigma, 50 samples, extracted (`sa_offset`) | at most 12 mV | 6.86 mV | tt | | met |
-| Differential after trim (`dv_trimmed`) | 40 to 180 mV | 64.1 mV | fs | up to 127.1 mV | met |
-| Replica differential at code 0 (`replica_dv_code0`, own) | at least 40 mV | 53.6 mV | fs | up to 113.8 mV | met |
-| Far wordline at SAE, code 0 (`replica_far_wordline`, own) | at least 90 % | 91.7 % | ss | up to 95.2 % | met |
+| Differential after trim (`dv_trimmed`) | 40 to 180 mV | 65.8 mV | fs | up to 125.7 mV | met |
+| Replica differential at code 0 (`replica_dv_code0`, own) | at least 40 mV | 55.5 mV | fs | up to 111.7 mV | met |
+| Far wordline at SAE, code 0 (`replica_far_wordline`, own) | at least 90 % | 91.7 % | ss | up to 95.1 % | met |
 | Write pulse over far-cell flip time (`write_pulse`, own) | at least 2 | 2.28 | ff | up to 2.91 | met |
 | Wordline during the supply ramp (`ramp_wordline`, own) | at most 100 mV | 98.1 mV | ss | from 71.7 mV | met |
 
-In the whole CI runs on clean clones of commits 324b983 and ee19541 every transistor figure above was the same. The self-test bench and reset test ended with 0 failed checks and 0 unknown outputs, the flow routed it with 0 violations and slacks of at least 0.127 ns, and the model read 2.57 to 10.28 mV away from the replica circuit at the five corners against 20 mV (`model_agreement`, doc/model.rst). The planted model fault (replica access devices drawn 0.6 um long) read 88.3 to 123.2 mV, and so was caught at every corner. The datasheet is doc/datasheet.rst. The trim search, which runs
+In the same run the self-test bench and reset test ended with 0 failed checks and 0 unknown outputs, the flow routed it with 0 violations and slacks of at least 0.127 ns, and the model read 5.65 to 17.29 mV away from the replica circuit at the five corners against 20 mV (`model_agreement`, doc/model.rst), where the run on commit ee19541, before the control changed, read 2.57 to 10.28 mV. The planted model fault (replica access devices drawn 0.6 um long) read 87.9 to 123.9 mV, and so was caught at every corner. The datasheet is doc/datasheet.rst. The trim search, which runs
 on the replica testbench's circuit, kept code 1 at every corner. At the crossings of the supply, temperature and MIM
-ranges, which CI does not run, the default code gives 72.8 mV at ff with MIM capacitance high (`doc/crossings.rst`,
-listed as `crossings`).
+ranges, which CI does not run, the default code gives 73.4 mV at ff with MIM capacitance high (`make crossings` on
+commit f6e9de5, `doc/crossings.rst`, listed as `crossings`).
 
 The drawn core, from `signoff run` on `signoff/sense_amp.toml` and `signoff/replica_column.toml` in the same run,
 passes DRC and LVS and its own rows (`resolve_20mv` and `discharge_code4`) on the extracted layout, and the planted
-layout fault (a trim unit's MIM plate left open) is caught by LVS. The macro has no feedback amplifier and no
-self-biased block, so no stability or start-up rows apply.
+layout fault (a trim unit's MIM plate left open) is caught by LVS. Its replica cell is still six guard-ringed devices
+(116 um2). A compact cell of 14.2 um2 has been drawn with the sense amplifier two cell pitches wide, but it is not in
+the design until the whole macro has been run with it (`compact_core` in `signoff/pending`). The macro has no
+feedback amplifier and no self-biased block, so no stability or start-up rows apply.
 
 ## Use
 
@@ -115,31 +118,30 @@ PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff r
 
 ## CI time
 
-The last whole `.ci/run`, on a clean clone of commit ee19541 in /tmp/clean with an empty HOME (`env -i PATH=... HOME=
-CI=true /usr/bin/time -v bash .ci/run`), passed: exit status 0, 395 tests, `wisrep` SIGNOFF OPEN with its one failed
+The last whole `.ci/run`, on a clean clone of commit e476dd1 in /tmp/clean with an empty HOME (`env -i PATH=... HOME=
+CI=true /usr/bin/time -v bash .ci/run`), passed: exit status 0, 400 tests, `wisrep` SIGNOFF OPEN with its one failed
 row (`supply_current`) in `signoff/pending`, both drawn-core configurations SIGNOFF PASS, and lock not applicable
-there because no shared/ lies beside /tmp/clean. Every figure was the same as in the run on commit 324b983. It took
-4,695 s on the 8 cores and 24 GB of this machine and used 22,054 s of CPU time (user and system time of `.ci/run`
-and everything that it started, from `/usr/bin/time`). That is far above the 8,000 s that must not be exceeded and
-the 30 minutes on 8 cores, so CI does not fit a 2-core machine (`ci_budget` in `signoff/pending`). Six signoff jobs
-ran at once, and the model bench (two ngspice sessions) and the flow (two cores) ran beside them. signoff reported
-1,356 s for the faults, most of it the planted model fault, which reruns the whole model bench at the five corners,
-two at a time (287 to 582 s each from the first to the last file of its run folder, 321 to 400 s of simulation CPU
-each), and which alone ran in about the last 20 minutes. The time of each bench in that run, from the first to the
+there because no shared/ lies beside /tmp/clean. It took 6,271 s on the 8 cores and 24 GB of this machine and used
+20,758 s of CPU time (user and system time of `.ci/run` and everything that it started, from `/usr/bin/time`). That
+is far above the 8,000 s that must not be exceeded and the 30 minutes on 8 cores, so CI does not fit a 2-core
+machine (`ci_budget` in `signoff/pending`). Other simulations held memory when `make signoff` started, so the job
+count came to four, not six as in the run on commit ee19541 (4,695 s, 22,054 s of CPU time), and the fifth pattern
+run waited for a free job. signoff reported 1,503 s for the faults, most of it the planted model fault, which reruns
+the whole model bench at the five corners, two at a time. The time of each bench in that run, from the first to the
 last file of each run folder (the pattern's from the elapsed time that `rusage` printed), was:
 
 | bench | tt | ss | ff | sf | fs | sum |
 |---|---|---|---|---|---|---|
-| pattern (66 cycles) | 2600 s | 2803 s | 2494 s | 2532 s | 2694 s | 13,122 s |
-| trim (one session on the replica circuit) | 342 s | 417 s | 400 s | 392 s | 372 s | 1,923 s |
-| model (block fits and the replica circuit transient, two sessions) | 379 s | 366 s | 353 s | 327 s | 354 s | 1,778 s |
-| replica (codes 0 and 4) | 247 s | 276 s | 268 s | 257 s | 267 s | 1,315 s |
-| write_margin | 114 s | 110 s | 88 s | 89 s | 96 s | 499 s |
-| offset, 50 samples at tt | 411 s | | | | | 411 s |
-| flow (no corners, two cores) | 234 s | | | | | 234 s |
-| snm (55 runs), write_trip, bist | 43 s | | | | | 43 s |
-| sum of the benches | | | | | | 19,325 s |
-| planted model fault (model bench, five corners) | 287 s | 582 s | 575 s | 512 s | 487 s | 2,443 s |
+| pattern (66 cycles) | 2344 s | 2525 s | 2343 s | 2314 s | 2357 s | 11,883 s |
+| model (block fits and the replica circuit transient, two sessions) | 344 s | 364 s | 365 s | 366 s | 369 s | 1,809 s |
+| trim (one session on the replica circuit) | 305 s | 314 s | 289 s | 321 s | 313 s | 1,542 s |
+| replica (codes 0 and 4) | 272 s | 249 s | 243 s | 304 s | 290 s | 1,359 s |
+| write_margin | 118 s | 109 s | 94 s | 110 s | 104 s | 534 s |
+| offset, 50 samples at tt | 295 s | | | | | 295 s |
+| flow (no corners, two cores) | 265 s | | | | | 265 s |
+| snm (55 runs), write_trip, bist | 32 s | | | | | 32 s |
+| sum of the benches | | | | | | 17,718 s |
+| planted model fault (model bench, five corners) | 317 s | 643 s | 620 s | 588 s | 555 s | 2,723 s |
 
 Each pattern run simulates 1.38 us of the whole macro at trtol=0.5, a largest step of 1 ns and device bypass, which
-agreed with a 20 ps reference at ss within 2.1 mV and 4.2 ps on commit b106a52 (`doc/step_control.rst`).
+agreed with a 20 ps reference at ss within 1.3 mV and 3.7 ps on commit c0dc816 (`doc/step_control.rst`).
