@@ -303,7 +303,7 @@ The macro's budget is 2.8 pC a cycle (140 uA) with the core extracted, and the d
 Each block has its own line, and a block may go over its line only where another comes in under it by as much. The
 measured charge below is from ``make supply-breakdown`` at tt on commit c0dc816 (``signoff sim
 build/supply/supply.toml supply --corner tt``), with the replica column and the sense amplifier extracted from the
-guard-ringed core that the main line still draws and every other block on the schematic. Its sum equals the
+guard-ringed core that the design still draws and every other block on the schematic. Its sum equals the
 current of ``vddm`` and the busy reads gave no bit error. The pattern testbench on the same commit drew 232.9 uA
 at tt.
 
