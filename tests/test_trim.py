@@ -89,8 +89,9 @@ def test_swapped_bitlines_give_a_split_of_the_wrong_sign(tmp_path):
 def edge_record(bitline_high):
     time = np.array([0.0, 1e-9, 2e-9, 3e-9])
     sense = np.array([0.0, 0.0, 1.8, 1.8])
-    bitline = np.array([1.8, 1.8, 1.8, 1.8]) - np.array([0.0, 0.0, 0.24, 0.24]) * (not bitline_high)
-    complement = np.array([1.8, 1.8, 1.8, 1.8]) - np.array([0.0, 0.0, 0.24, 0.24]) * bitline_high
+    held = np.full(4, 1.8)
+    falling = np.array([1.8, 1.8, 1.56, 1.56])
+    bitline, complement = (held, falling) if bitline_high else (falling, held)
     return Waves(Path("edge"), time, {"v(sae)": sense, "v(bl)": bitline, "v(blb)": complement})
 
 

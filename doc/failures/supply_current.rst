@@ -108,7 +108,7 @@ configuration that ``make supply-breakdown`` writes), and the pattern is ``signo
      - work tree with the change above
      - 237.9
      - not run
-   * - copy chain at half width with its load trimmed to hold the RWL lead
+   * - copy chain at half width with its load trimmed to hold the RWL advance
      - c0dc816
      - not run
      - 232.9
@@ -160,7 +160,7 @@ to WL was 3031, 2043 and 1570 ps at ss, tt and ff.
 The seventh change closed the wordline two gates after SAE in a read. WLEN came from a nor of WN and SAE, with a
 series pull-up twice the width of the inverter it replaced, and RWLEN from a copy of that nor with its SAE input
 held low. The nor delayed WLEN by about 60 ps at ss, which shorter first and second delay stages (0.35 and 0.45 um)
-made up, and the copy of the SAE load took half the new gate. Without the copy on RWLEN the lead had grown by about
+made up, and the copy of the SAE load took half the new gate. Without the copy on RWLEN the advance had grown by about
 65 ps at ss, and the replica testbench at tt gave only 49.4 to 60.8 mV at code 0. With it the replica testbench at
 tt gave 71.2 to 83.4 mV at code 0, 115.9 to 133.4 mV at code 4 and a far wordline of 93.4%, and ``write_margin``
 2.34 at ff. The read charge of the precharge fell by only 44 fC, and the wider drivers and the copy of the nor added
