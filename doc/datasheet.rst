@@ -201,8 +201,9 @@ the read timing one step at a time. The tester:
 
 start alone clears done and fail, so no reset is needed between codes and the code on TRIM is always the code under
 test. The kept code is stored by the SoC. After every reset the trim register of the self-test returns to the
-default code 4, and the SoC must load the kept code through soc_trim and soc_trim_load, outside test mode, at least
-two rising edges of CLK after rst_n rises.
+default code 4, and the SoC must load the kept code through soc_trim and soc_trim_load, outside test mode, at the
+third rising edge of CLK after rst_n rises or later. A load at the first or second edge is lost, because the
+synchronised reset still holds the trim register then.
 
 .. figure:: dv_code.png
 

@@ -100,7 +100,8 @@ Reload after reset
 ------------------
 
 rst_n returns the trim register to the default code 4. The SoC must then load the kept code through soc_trim and
-soc_trim_load outside test mode, at least two rising edges of clk after rst_n rises. soc_trim_load is ignored in
+soc_trim_load outside test mode, at the third rising edge of clk after rst_n rises or later. A load at the first or
+second edge is lost, because the synchronised reset still holds the trim register then. soc_trim_load is ignored in
 test mode and trim_load outside it, so neither side can overwrite the other's code.
 
 Testbench
