@@ -159,8 +159,8 @@ A data pin that changes at least 0 ns before the rising edge of CLK and at least
 correctly at every corner, which is the budget that the self-test's flow uses (``doc/flow.rst``).
 
 Read access (CLK to DOUT at half supply, DOUT loaded by a kit inverter and 10 fF) comes from the pattern testbench
-in the whole CI run on a clean clone of commit e476dd1: 4.57 ns at ss, the worst corner, and 2.42 to 3.84 ns at the
-other corners, against at most 5.0 ns.
+in the signoff runs on commit 58fb8ca (README, Results): 4.56 ns at ss, the worst corner, and 2.42 to 3.83 ns at
+the other corners, against at most 5.0 ns.
 
 The macro was run only at the 20 ns cycle of the pattern, so no shorter cycle is specified. In that cycle the
 precharge is back and SAE has fallen well before the next rising edge (`Read and write cycles`_).
@@ -217,9 +217,9 @@ synchronised reset still holds the trim register then.
    Modelled read failure probability per bit against the code, at each corner's supply and temperature, from the
    same run.
 
-The model reads at most 10.3 mV (fs) away from the replica circuit, within the 20 mV of ``model_agreement``
-(``doc/model.rst``). On transistors the trim search keeps code 1 at every corner,
-where the differential is 64.1 mV at its lowest (fs), within 40 to 180 mV.
+On commit 58fb8ca the model reads at most 8.23 mV (ss) away from the replica circuit, within the 20 mV of
+``model_agreement`` (``doc/model.rst``). On transistors the trim search keeps code 1 at every corner, where the
+differential is 76.5 mV at its lowest (fs), within 40 to 180 mV.
 
 Self-test
 ---------
@@ -274,8 +274,9 @@ were caught, and the flow routed the self-test with no violation. Its worst slac
 Electrical characteristics
 --------------------------
 
-Figures from the whole CI run on a clean clone of commit e476dd1, the worst over the corners where a row holds
-several.
+Figures from the signoff runs on commit 58fb8ca (README, Results), the worst over the corners where a row holds
+several. Both differentials also hold at the supply and temperature ends of tt, ss and ff and at the MIM crossings
+(``doc/crossings.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -286,19 +287,19 @@ several.
      - Status
    * - read access
      - at most 5.0 ns
-     - 4.57 ns (ss)
+     - 4.56 ns (ss)
      - met
    * - differential at SAE, default code
      - 80 to 250 mV
-     - 93.3 mV (fs)
+     - 106.1 mV (fs)
      - met
    * - differential at SAE after trim
      - 40 to 180 mV
-     - 65.8 mV (fs)
+     - 76.5 mV (fs)
      - met
    * - supply current, 50 MHz, alternating reads and writes, tt
      - at most 150 uA
-     - 232.9 uA
+     - 233.7 uA
      - not met
    * - read static noise margin
      - at least 150 mV
@@ -318,7 +319,7 @@ several.
      - met
    * - modelled read failure rate per bit after trim, 1.62 V
      - below 1e-6 (stretch)
-     - 7.7e-37 (fs), from the model
+     - 1.4e-48 (fs), from the model
      - printed only
 
 The idle current of the whole macro was 378 nA at tt (``make supply-breakdown`` on commit ba93821) and 108 nA on

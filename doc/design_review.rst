@@ -5,7 +5,8 @@ Findings R1 to R11 come from a review of the plan made before design from the sp
 alone. Cases S1 to S5 were later found by reading the same two documents. Findings D1 to D7 come from a review of
 the first transistor-level cut, read as netlists, benches and waveforms. Each finding that held was worked into
 the first transistor-level cut. Findings E1 to E6 come from a review of the landing that closed the five corners and
-drew the core, and B1 to B5 from a review of the supply-charge budget against the measured breakdown. The last column names the bench or run in this project that covers it. A
+drew the core, and B1 to B5 from a review of the supply-charge budget against the measured breakdown. T1 comes
+from runs at the supply and temperature ends that the sign-off corners leave out. The last column names the bench or run in this project that covers it. A
 finding whose part is not built yet is listed in ``signoff/pending`` and says so here.
 
 .. list-table::
@@ -215,9 +216,8 @@ finding whose part is not built yet is listed in ``signoff/pending`` and says so
    * - E5
      - The default code misses its floor with MIM capacitance high at ff (72.8 mV).
      - Moderate
-     - Not mended. Two recorded attempts (gate loads, a replica-cell stage) lost the floor at ff itself, and the
-       advance with the slow input edge of the trip gate copied is not built.
-     - ``make crossings``, and the case listed as ``crossings``.
+     - The advance has no MIM capacitor left (T1), so the MIM corner no longer moves the window.
+     - ``make crossings`` with MIM high at ff and MIM low at ss.
    * - E6
      - The wordline ceiling during the supply ramp is met by 2 mV at ss.
      - Minor
@@ -227,9 +227,9 @@ finding whose part is not built yet is listed in ``signoff/pending`` and says so
    * - B1
      - Removing the MIM capacitors from the advance breaks ``dv_default`` at ff.
      - Serious
-     - The advance keeps them. The half-width copy chain keeps a MIM capacitor of half area for the SAE wire it
-       copies, and the one on Y1 is unchanged.
-     - ``replica`` bench at the five corners on commit c0dc816: 92.5 (fs) to 146.9 mV (ff) at code 4.
+     - The long-channel pair and its MIM loads were replaced together by four short-channel stages with gate
+       loads (T1), which hold ``dv_default`` at ff.
+     - ``replica`` bench and row ``dv_default`` at the five corners.
    * - B2
      - The control's budget was below the lines it must drive.
      - Serious
@@ -254,3 +254,8 @@ finding whose part is not built yet is listed in ``signoff/pending`` and says so
      - The shared isolation line, with a driver that turns it off before STROBE at ss, is not built. It needs the
        redrawn sense amplifier.
      - Row ``supply_current``, listed.
+   * - T1
+     - With slow transistors at 85 C the sense window shrank, giving 51.5 mV at the default code.
+     - Serious
+     - The advance's long-channel, MIM-loaded pair became four gate-loaded short-channel stages.
+     - ``make crossings``, rows ``dv_default`` and ``dv_trimmed``.

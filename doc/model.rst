@@ -216,3 +216,8 @@ In the whole CI run on a clean clone of commit e476dd1, whose control runs the R
 and clocks the registers from CKB, the model agreed within 7.46 (tt), 17.29 (ss), 5.65 (ff), 5.80 (sf) and 10.77 mV
 (fs), still under 20 mV, and the planted fault read 87.9 to 123.9 mV. The margin at ss fell from 10.8 to 2.7 mV.
 Which term moved at ss was not traced; the tables above remain those of commit f251338.
+
+On commit 58fb8ca, whose RWL advance has four short-channel stages with gate loads in place of the long-channel
+pair and its MIM loads, ``signoff sim signoff/wisrep.toml model`` agreed within 6.93 (tt), 8.23 (ss), 7.37 (ff),
+6.11 (sf) and 7.09 mV (fs), and fail_per_bit was at most 1.4e-48 (fs). The planted fault was not run on that
+commit outside the whole CI run.

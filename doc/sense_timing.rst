@@ -5,25 +5,29 @@ A read is timed by the replica bitline. RWL rises from CKD through the same gate
 replica cells discharge RBL, whose load is the replica column and the trim units selected by TRIM. When RBL
 crosses the threshold of the trip gate, the trip latch sets, SAE rises and the wordline enable falls. The
 wordline itself leads from CKD2, which follows CKD through a copy of the chain from the trip gate to SAE: a nand2
-with tied inputs, the two latch NOR gates, two inverters, a long-channel pair (0.84/0.30 and 0.42/0.30) loaded by
-a 3.3 um MIM capacitor, the nand3 and the SAE driver, loading CKD2 with the input gates of 16 sense amplifiers and
-a MIM capacitor for the SAE wire. The copy cancels the trip-to-SAE delay, so the window from the wordline to SAE
-is the replica's discharge time less the delay of the loaded pair, and the differential at SAE is
+with tied inputs, the two latch NOR gates, two inverters, four short-channel inverters (0.84/0.15 and 0.42/0.15)
+each loaded by the gate of an nfet of 1.15/1 um, the nand3 and the SAE driver, loading CKD2 with the input gates of
+16 sense amplifiers and the gate of an nfet of 0.8/1 um for the SAE wire. The copy cancels the trip-to-SAE delay,
+so the window from the wordline to SAE is the replica's discharge time less the delay of the four loaded stages,
+and the differential at SAE is
 
-    dv = I_cell * (t_replica(code) - t_pair + t_error) / C_BL
+    dv = I_cell * (t_replica(code) - t_stages + t_error) / C_BL
 
-where t_error is what is left of the trip-to-SAE chain after the copy. The sense amplifier delays SAE by two
+where t_error is what is left of the trip-to-SAE chain after the copy. The loaded stages are gates of the same
+kind as the chain, so t_stages speeds up and slows down with it over supply and temperature, and no MIM capacitor
+is left in the advance (``doc/failures/sense_window_temperature.rst``). The sense amplifier delays SAE by two
 inverters to its isolation gates, and its tail is driven by STROBE, which the control raises three gates after
 SAE, so the latch takes the differential that the bitlines hold just after SAE.
 
 Window terms
 ------------
 
-Figures from ``signoff sim signoff/wisrep.toml replica --corner CORNER`` on the circuit of commit 49d53aa, on the
-schematic, at the default code 4, in the read of 0 that follows a read. The bench then loaded CKB with 2 registers
-only; the other 20 registers and the 20 fF clock wire of the macro were added after these runs, which in one run
-at tt moved CLK to SAE by 160 ps and the differentials by under 1 mV. The RWL advance is RWL to WL at half swing,
-the trip is RWL to RBL at half swing, and the advance error is the advance less the time from RBL at half swing to SAE.
+Figures from the ``replica`` bench in ``signoff run signoff/wisrep.toml`` on commit 58fb8ca, with the replica column
+and the sense amplifier simulated from the extraction of the drawn core and every other block from its schematic.
+The drawn replica column puts 47 fF of wiring on RBL and 77 fF on RWL, against the estimates of 10 and 8 fF of the
+array. The terms are at code 4 in the read of 0 that follows a read. The RWL advance is RWL to WL at half swing,
+RWL to RBL runs to RBL at half swing, and the advance error is the advance less the time from RBL at half swing to
+SAE.
 
 .. list-table::
    :header-rows: 1
@@ -36,193 +40,55 @@ the trip is RWL to RBL at half swing, and the advance error is the advance less 
      - Window (ps)
      - Slew (mV/ps)
      - dv, code 4 (mV)
-   * - tt, 1.8 V, 25 C
-     - 191
-     - 460
-     - 462
-     - -2
-     - 193
-     - 0.58
-     - 112
-   * - ss, 1.62 V, -40 C
-     - 231
-     - 653
-     - 690
-     - -37
-     - 268
-     - 0.55
-     - 148
-   * - ff, 1.98 V, 85 C
-     - 166
-     - 353
-     - 349
-     - 5
-     - 162
-     - 0.75
-     - 121
-   * - sf, 1.62 V, 85 C
-     - 238
-     - 559
-     - 569
-     - -10
-     - 248
-     - 0.43
-     - 107
-   * - fs, 1.62 V, -40 C
-     - 211
-     - 529
-     - 546
-     - -16
-     - 227
-     - 0.60
-     - 136
-
-The differential of the same runs at every code, read of 0 after a read, in mV:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Code 0
-     - Code 1
-     - Code 4
-     - Code 7
-   * - tt
-     - 54
-     - 65
-     - 112
-     - 171
-   * - ss
-     - 92
-     - 105
-     - 148
-     - 199
-   * - ff
-     - 60
-     - 72
-     - 121
-     - 185
-   * - sf
-     - 53
-     - 64
-     - 107
-     - 160
-   * - fs
-     - 81
-     - 92
-     - 136
-     - 186
-
-A read after a write gives up to 16 mV more at tt and sf, and up to 5 mV more at the other corners, because the
-registered write enable still settles on the trim units when the RBL precharge turns off.
-
-Window terms with the extracted core
-------------------------------------
-
-The drawn replica column puts 47 fF of wiring on RBL and 77 fF on RWL, against the estimates of 10 and 8 fF that
-the tables above used, so its discharge takes about 120 ps longer at tt and 170 ps longer at ss. The trim units
-were reduced to 1.6 um MIM capacitors, which keeps the step of about 12 ps a code, and the long-channel pair of the
-advance drives a 3.4 um MIM capacitor, whose delay grows at ss as the slower RWL and RBL do. Figures from
-``signoff sim signoff/wisrep.toml replica --corner CORNER --out build/replica_CORNER`` on the extracted replica
-column and sense amplifier, on commit b04de8c. All five corners were run. The terms
-are those defined above, at code 4 in the read of 0 that follows a read.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - RWL to RBL (ps)
-     - Advance (ps)
-     - RBL to SAE (ps)
-     - Advance error (ps)
-     - Window (ps)
-     - Slew (mV/ps)
-     - dv, code 4 (mV)
+     - Code 4, all reads (mV)
    * - tt, 1.8 V, 25 C
      - 315
-     - 675
-     - 580
-     - 95
-     - 220
-     - 0.56
-     - 123
+     - 632
+     - 566
+     - 67
+     - 248
+     - 0.60
+     - 149.8
+     - 136.5 to 153.9
    * - ss, 1.62 V, -40 C
      - 404
-     - 995
-     - 881
-     - 114
-     - 290
-     - 0.50
-     - 147
+     - 928
+     - 860
+     - 68
+     - 336
+     - 0.47
+     - 158.5
+     - 145.6 to 160.0
    * - ff, 1.98 V, 85 C
      - 265
-     - 487
-     - 433
-     - 54
-     - 211
-     - 0.76
-     - 161
+     - 486
+     - 420
+     - 66
+     - 199
+     - 0.74
+     - 148.1
+     - 134.7 to 153.2
    * - sf, 1.62 V, 85 C
      - 393
-     - 815
-     - 723
-     - 92
-     - 300
-     - 0.43
-     - 128
+     - 721
+     - 705
+     - 16
+     - 376
+     - 0.48
+     - 181.5
+     - 168.5 to 183.6
    * - fs, 1.62 V, -40 C
-     - 359
-     - 793
-     - 685
-     - 108
-     - 251
-     - 0.54
-     - 136
+     - 358
+     - 772
+     - 668
+     - 104
+     - 254
+     - 0.46
+     - 116.6
+     - 105.0 to 121.3
 
-The differential of the same runs, read of 0 after a read, in mV, and the range over the four reads at code 4:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Code 0
-     - Code 1
-     - Code 4
-     - Code 7
-     - Code 4, all reads
-   * - tt
-     - 78
-     - 88
-     - 123
-     - 160
-     - 108 to 128
-   * - ss
-     - 108
-     - 117
-     - 147
-     - 177
-     - 130 to 149
-   * - ff
-     - 110
-     - 123
-     - 161
-     - 201
-     - 144 to 167
-   * - sf
-     - 86
-     - 96
-     - 128
-     - 161
-     - 115 to 147
-   * - fs
-     - 96
-     - 106
-     - 136
-     - 167
-     - 121 to 143
-
-A read of 1 gives 10 to 17 mV less than a read of 0 in these runs. Far WL at SAE at code 0 is 92.9 % of VDD at tt,
-95.5 % at ss, 95.1 % at ff, 94.8 % at sf and 96.6 % at fs.
+The far wordline at SAE at code 0 is 94.2 to 97.8% of VDD over these corners. The same bench at the supply and
+temperature ends of tt, ss and ff is in ``doc/crossings.rst``.
 
 Replica bench against the pattern
 ---------------------------------

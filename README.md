@@ -31,37 +31,42 @@ is simulated on transistors in ngspice 45 with the kit's nfet_01v8 and pfet_01v8
 
 ## Results
 
-Figures from `signoff run signoff/wisrep.toml` in one whole CI run on a clean clone of commit e476dd1 (`env -i
-PATH=... HOME= CI=true bash .ci/run`), whose circuit is that of commit c0dc816, with the input registers clocked from
-CKB and a half-width copy chain in the RWL advance. The replica column and the sense amplifier are simulated from the netlists that `signoff
-extract` writes from the drawn core, and every other block from its schematic with estimated wire loads. signoff
-labels each macro row "on the schematic", because most of the macro is schematic. The run ended SIGNOFF OPEN, with
-every failed row in `signoff/pending`.
+Figures from signoff runs on commit 58fb8ca in a separate work tree, whose circuit differs from the last whole CI
+run (commit e476dd1) only in the RWL advance of `control`, now four short-channel stages with gate loads in place of
+a long-channel pair with MIM loads. `signoff run signoff/wisrep.toml` gave the rows of the snm, write_trip, offset,
+replica, write_margin, trim, bist and flow benches. The pattern (at tt, ss and ff, and at fs) and the model bench
+were run again with `signoff sim` on the same tree, because the kernel's out-of-memory killer stopped four pattern
+runs while other simulations shared the machine and the model's first run found no scipy. The replica column and
+the sense amplifier are simulated from the netlists that `signoff extract` writes from the drawn core, and every
+other block from its schematic with estimated wire loads. signoff labels each macro row "on the schematic", because
+most of the macro is schematic.
 
 | Row | Limit | Worst | Where | Other corners | Status |
 |---|---|---|---|---|---|
 | Pattern, bits read wrong, typical (`pattern_typical`) | 0 | 0 | tt | | met |
 | Pattern, bits read wrong (`pattern`) | 0 | 0 | all five | | met |
-| Read access, CLK to DOUT (`read_access`) | at most 5 ns | 4.57 ns | ss | 2.42 to 3.84 ns | met |
-| Read access, stretch (`read_access_stretch`) | at most 3.5 ns | 4.57 ns | ss | | missed, stretch |
-| Differential at SAE, default code (`dv_default`) | 80 to 250 mV | 93.3 mV | fs | 96.2 to 167.6 mV | met |
-| Supply current, 50 MHz (`supply_current`) | at most 150 uA | 232.9 uA | tt | | not met |
+| Read access, CLK to DOUT (`read_access`) | at most 5 ns | 4.56 ns | ss | 2.42 to 3.83 ns | met |
+| Read access, stretch (`read_access_stretch`) | at most 3.5 ns | 4.56 ns | ss | | missed, stretch |
+| Differential at SAE, default code (`dv_default`) | 80 to 250 mV | 106.1 mV | fs | 134.6 to 187.3 mV | met |
+| Supply current, 50 MHz (`supply_current`) | at most 150 uA | 233.7 uA | tt | | not met |
 | Read SNM (`read_snm`) | at least 150 mV | 402 mV | sf | up to 505 mV | met |
 | Read SNM, worst of 50 mismatch samples, 1.62 V, 85 C (`read_snm_mismatch`) | at least 90 mV | 396 mV | tt | | met |
 | Write trip (`write_trip`) | at least 0.35 V | 0.562 V | fs | up to 0.708 V | met |
 | Sense amplifier offset sigma, 50 samples, extracted (`sa_offset`) | at most 12 mV | 6.86 mV | tt | | met |
-| Differential after trim (`dv_trimmed`) | 40 to 180 mV | 65.8 mV | fs | up to 125.7 mV | met |
-| Replica differential at code 0 (`replica_dv_code0`, own) | at least 40 mV | 55.5 mV | fs | up to 111.7 mV | met |
-| Far wordline at SAE, code 0 (`replica_far_wordline`, own) | at least 90 % | 91.7 % | ss | up to 95.1 % | met |
-| Write pulse over far-cell flip time (`write_pulse`, own) | at least 2 | 2.28 | ff | up to 2.91 | met |
+| Differential after trim (`dv_trimmed`) | 40 to 180 mV | 76.5 mV | fs | up to 149.2 mV | met |
+| Replica differential at code 0 (`replica_dv_code0`, own) | at least 40 mV | 66.0 mV | fs | up to 137.6 mV | met |
+| Far wordline at SAE, code 0 (`replica_far_wordline`, own) | at least 90 % | 94.2 % | ff | up to 97.8 % | met |
+| Write pulse over far-cell flip time (`write_pulse`, own) | at least 2 | 2.25 | ff | up to 3.03 | met |
 | Wordline during the supply ramp (`ramp_wordline`, own) | at most 100 mV | 98.1 mV | ss | from 71.7 mV | met |
 
-In the same run the self-test bench and reset test ended with 0 failed checks and 0 unknown outputs, the flow routed it with 0 violations and slacks of at least 0.127 ns, and the model read 5.65 to 17.29 mV away from the replica circuit at the five corners against 20 mV (`model_agreement`, doc/model.rst), where the run on commit ee19541, before the control changed, read 2.57 to 10.28 mV. The planted model fault (replica access devices drawn 0.6 um long) read 87.9 to 123.9 mV, and so was caught at every corner. The datasheet is doc/datasheet.rst. The trim search, which runs
-on the replica testbench's circuit, kept code 1 at every corner. At the crossings of the supply, temperature and MIM
-ranges, which CI does not run, the default code gives 73.4 mV at ff with MIM capacitance high (`make crossings` on
-commit f6e9de5, `doc/crossings.rst`, listed as `crossings`).
+In the same runs the self-test bench and reset test ended with 0 failed checks and 0 unknown outputs, the flow
+routed it with 0 violations and slacks of at least 0.127 ns, and the model read 6.11 to 8.23 mV away from the replica
+circuit at the five corners against 20 mV (`model_agreement`, doc/model.rst). The trim search, which runs on the
+replica testbench's circuit, kept code 1 at every corner. The datasheet is doc/datasheet.rst. At the supply and
+temperature ends of tt, ss and ff and at the MIM crossings, which CI does not run, every row of the crossings
+configuration holds (`make crossings` on commit 58fb8ca, `doc/crossings.rst`).
 
-The drawn core, from `signoff run` on `signoff/sense_amp.toml` and `signoff/replica_column.toml` in the same run,
+The drawn core, which did not change, from `signoff run` on `signoff/sense_amp.toml` and `signoff/replica_column.toml` in the whole CI run on commit e476dd1,
 passes DRC and LVS and its own rows (`resolve_20mv` and `discharge_code4`) on the extracted layout, and the planted
 layout fault (a trim unit's MIM plate left open) is caught by LVS. Its replica cell is still six guard-ringed devices
 (116 um2). A compact cell of 14.2 um2 has been drawn with the sense amplifier two cell pitches wide, but it is not in
