@@ -31,8 +31,8 @@ is simulated on transistors in ngspice 45 with the kit's nfet_01v8 and pfet_01v8
 
 ## Results
 
-Figures from signoff runs on commit 58fb8ca in a separate work tree, whose circuit differs from the last whole CI
-run (commit e476dd1) only in the RWL advance of `control`, now four short-channel stages with gate loads in place of
+Figures from signoff runs on commit 58fb8ca in a separate work tree, whose circuit differs from that of the whole CI
+run on commit e476dd1 only in the RWL advance of `control`, now four short-channel stages with gate loads in place of
 a long-channel pair with MIM loads. `signoff run signoff/wisrep.toml` gave the rows of the snm, write_trip, offset,
 replica, write_margin, trim, bist and flow benches. The pattern (at tt, ss and ff, and at fs) and the model bench
 were run again with `signoff sim` on the same tree, because the kernel's out-of-memory killer stopped four pattern
@@ -67,7 +67,7 @@ replica testbench's circuit, kept code 1 at every corner. The datasheet is doc/d
 temperature ends of tt, ss and ff and at the MIM crossings, which CI does not run, every row of the crossings
 configuration holds (`make crossings` on commit 58fb8ca, `doc/crossings.rst`).
 
-The drawn core, which did not change, from `signoff run` on `signoff/sense_amp.toml` and `signoff/replica_column.toml` in the whole CI run on commit e476dd1,
+The drawn core, which did not change, from `signoff run` on `signoff/sense_amp.toml` and `signoff/replica_column.toml` in the whole CI run on commit 6cf549e,
 passes DRC and LVS and its own rows (`resolve_20mv` and `discharge_code4`) on the extracted layout, and the planted
 layout fault (a trim unit's MIM plate left open) is caught by LVS. Its replica cell is still six guard-ringed devices
 (116 um2). A compact cell of 14.2 um2 has been drawn with the sense amplifier two cell pitches wide, but it is not in
