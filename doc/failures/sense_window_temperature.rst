@@ -93,9 +93,11 @@ Fix
 
 The pair became four short-channel inverters (0.84/0.15 and 0.42/0.15), each loaded by the gate of an nfet of
 1.15/1 um, and the copy of the SAE wire became the gate of an nfet of 0.8/1 um. The stages now speed up and slow
-down with the chain they stand beside, and no MIM capacitor is left in the advance. Gate loads of 1.5 um made the
-advance 500 ps at tt and the window 155 ps (56 to 70 mV at code 4), 2.5 and 3.5 um opened the wordline after SAE,
-and 1.0 um gave 172 to 190 mV at tt and up to 211 mV at code 4 at ff, 1.98 V and -40 C, so 1.15 um was kept.
+down with the chain they stand beside, and no MIM capacitor is left in the advance. The gate load was chosen in
+scratch trees whose control netlist was edited to these stages (with no junction area on the gate loads, whose
+terminals all sit at VSS). Loads of 1.5 um made the four stages 500 ps at tt and the window 155 ps (56 to 70 mV at
+code 4), 2.5 and 3.5 um opened the wordline after SAE, and 1.0 um gave 172 to 190 mV at tt and up to 211 mV at
+code 4 at ff, 1.98 V and -40 C, so 1.15 um was kept.
 
 With ``make crossings`` on commit 58fb8ca every row of the crossings configuration holds: 111.3 to 185.7 mV at code 4
 and 72.8 to 151.9 mV at the kept code over the 14 crossings (``doc/crossings.rst``). With slow transistors at
