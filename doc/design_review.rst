@@ -133,12 +133,10 @@ finding whose part is not built yet is listed in ``signoff/pending`` and says so
      - Serious
      - Both fixes were simulated. Firing WL and RWL together gave 940 to 970 mV at tt
        (``doc/failures/sense_window_without_advance.rst``), so the RWL advance stays, and its copy of the trip-to-SAE chain
-       now has the same gates and sizes and drives the input gates of 16 sense amplifiers. With the core drawn,
-       its long-channel pair also drives a 3.3 um MIM, so that the advance grows at ss as the extracted replica
-       wordline and bitline do (``doc/failures/extracted_replica_bitline.rst``). The window terms are in
-       ``doc/sense_timing.rst``. That MIM load makes the advance follow the MIM corner, so at ff with MIM high
-       the default code gives 72.8 mV (``doc/crossings.rst``, listed as ``crossings``).
-     - Rows ``dv_default`` (87.8 to 170.0 mV over the five corners with the core extracted) and ``dv_trimmed``;
+       now has the same gates and sizes and drives the input gates of 16 sense amplifiers. Four short-channel
+       stages with gate loads in the copy set the default differential (T1). The window terms are in
+       ``doc/sense_timing.rst``.
+     - Rows ``dv_default`` (106.1 to 187.3 mV over the five corners with the core extracted, commit 58fb8ca) and ``dv_trimmed``;
        the replica bench agrees with the pattern within 4 mV at code 4 at every corner.
    * - D3
      - A third of the slow-corner access was delay that served no timing (the copy chain, the latch's

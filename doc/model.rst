@@ -219,5 +219,5 @@ Which term moved at ss was not traced; the tables above remain those of commit f
 
 On commit 58fb8ca, whose RWL advance has four short-channel stages with gate loads in place of the long-channel
 pair and its MIM loads, ``signoff sim signoff/wisrep.toml model`` agreed within 6.93 (tt), 8.23 (ss), 7.37 (ff),
-6.11 (sf) and 7.09 mV (fs), and fail_per_bit was at most 1.4e-48 (fs). The planted fault was not run on that
-commit outside the whole CI run.
+6.11 (sf) and 7.09 mV (fs), and fail_per_bit was at most 1.4e-48 (fs). In the whole CI run on a clean clone of
+commit 6cf549e, which has the same circuit, signoff reported the planted fault caught.
